@@ -1,9 +1,8 @@
-* Harquen whole-loop bench circuit, shared by loop_pos and loop_neg (vin_fs set by the deck)
+* Harquen whole-loop bench circuit, shared by the loop decks, each of which drives inp_s and inn_s
 .include $ROOT/spice/harquen.spice
 .include $ROOT/spice/wire_loads.spice
 
 .param period=390.625n first_fall={period/2} fs=0.6
-.param vdiff={vin_fs*fs}
 
 * supplies; the DOUT flip-flop has its own so that power is the modulator's alone
 VDD vdd 0 {vdd}
@@ -12,8 +11,6 @@ VDDFF vddff 0 {vdd}
 * reference and input, each through 1k
 VREFS vref_s 0 0.6
 RREF vref_s vref 1k
-VINP inp_s 0 {0.6 + vdiff/2}
-VINN inn_s 0 {0.6 - vdiff/2}
 RINP inp_s inp 1k
 RINN inn_s inn 1k
 
@@ -26,6 +23,10 @@ XDUT inp inn vref clk dout vdd 0 harquen
 * DOUT drives a kit flip-flop clocked on the rising edge, as the decimator would
 XFF dout_q dout_qn clk dout vddff vddff 0 sg13g2_dfrbp_1
 
-* integrator outputs start at VREF so that the 32 settling periods are honest
-.ic v(xdut.x1p)=0.6 v(xdut.x1n)=0.6 v(xdut.x2p)=0.6 v(xdut.x2n)=0.6
+* Start at rest: both plates of C1 and the INT2 outputs at VREF, and the quantizer and the driver
+* holding a 0. The clock starts high, so without this the operating point has a DAC pulse on and C1
+* open, and the measured window opens inside an overload recovery.
+.ic v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.x1p)=0.6 v(xdut.x1n)=0.6 v(xdut.x2p)=0.6 v(xdut.x2n)=0.6
+.ic v(xdut.xquant.out_p)={vdd} v(xdut.xquant.out_n)=0 v(dout)=0 v(xdut.qb)={vdd}
+.ic v(xdut.xdrv.bit)=0 v(xdut.xdrv.bitb)={vdd}
 .option method=gear
