@@ -108,6 +108,11 @@ print pm_deg ugf_mhz cmfb_pm_deg cmfb_ugf_khz dc_gain_db
 
 * share of the pulse's effect on X1 that is in place by the end of the pulse, against half a period later
 alter VREF acmag=0
+save v(x1p) v(x1n)
+save @n.x1.xm1.nsg13_lv_nmos[vds] @n.x1.xm1.nsg13_lv_nmos[vdss] @n.x1.xm2.nsg13_lv_nmos[vds] @n.x1.xm2.nsg13_lv_nmos[vdss] @n.x1.xm3.nsg13_lv_nmos[vds] @n.x1.xm3.nsg13_lv_nmos[vdss] @n.x1.xm4.nsg13_lv_pmos[vds] @n.x1.xm4.nsg13_lv_pmos[vdss]
+save @n.x1.xm5.nsg13_lv_pmos[vds] @n.x1.xm5.nsg13_lv_pmos[vdss] @n.x1.xm6.nsg13_lv_pmos[vds] @n.x1.xm6.nsg13_lv_pmos[vdss] @n.x1.xm7.nsg13_lv_pmos[vds] @n.x1.xm7.nsg13_lv_pmos[vdss] @n.x1.xm8.nsg13_lv_pmos[vds] @n.x1.xm8.nsg13_lv_pmos[vdss]
+save @n.x1.xm9.nsg13_lv_pmos[vds] @n.x1.xm9.nsg13_lv_pmos[vdss] @n.x1.xm10.nsg13_lv_nmos[vds] @n.x1.xm10.nsg13_lv_nmos[vdss] @n.x1.xm11.nsg13_lv_nmos[vds] @n.x1.xm11.nsg13_lv_nmos[vdss] @n.x1.xm12.nsg13_lv_nmos[vds] @n.x1.xm12.nsg13_lv_nmos[vdss]
+save @n.x1.xm13.nsg13_lv_nmos[vds] @n.x1.xm13.nsg13_lv_nmos[vdss] @n.x1.xm14.nsg13_lv_nmos[vds] @n.x1.xm14.nsg13_lv_nmos[vdss] @n.x1.xm15.nsg13_lv_pmos[vds] @n.x1.xm15.nsg13_lv_pmos[vdss] @n.x1.xm16.nsg13_lv_pmos[vds] @n.x1.xm16.nsg13_lv_pmos[vdss]
 tran 0.1n 700n 0 1n
 let x1 = v(x1p) - v(x1n)
 meas tran x1_start find x1 at=99n
@@ -115,5 +120,18 @@ meas tran x1_end find x1 at=296.3n
 meas tran x1_late find x1 at=491.6n
 let dac1_inside_pct = 100 * (x1_end - x1_start) / (x1_late - x1_start)
 print dac1_inside_pct
+
+* smallest Vds - Vdsat of every OTA1 device through the pulse
+let sat_margin = 1
+foreach device n.x1.xm1.nsg13_lv_nmos n.x1.xm2.nsg13_lv_nmos n.x1.xm3.nsg13_lv_nmos n.x1.xm4.nsg13_lv_pmos n.x1.xm5.nsg13_lv_pmos n.x1.xm6.nsg13_lv_pmos n.x1.xm7.nsg13_lv_pmos n.x1.xm8.nsg13_lv_pmos n.x1.xm9.nsg13_lv_pmos n.x1.xm10.nsg13_lv_nmos n.x1.xm11.nsg13_lv_nmos n.x1.xm12.nsg13_lv_nmos n.x1.xm13.nsg13_lv_nmos n.x1.xm14.nsg13_lv_nmos n.x1.xm15.nsg13_lv_pmos n.x1.xm16.nsg13_lv_pmos
+  let margin = vecmin(@{$device}[vds] - @{$device}[vdss])
+  if margin < sat_margin
+    let sat_margin = margin
+    set worst = $device
+  end
+end
+let sat_margin_mv = 1000 * sat_margin
+echo least saturated: $worst
+print sat_margin_mv
 .endc
 .end

@@ -61,7 +61,7 @@ First review
      - SNDR is budgeted as thermal plus quantization noise at each corner's coefficients, and INT2 has at least 50 dB of DC gain.
      - The model bench (*later*) prints SNDR with its noise sources off and on at every corner.
 
-Cases worked that held: the loop recovers from a railed start by period 30 and the loop benches set the integrator outputs to VREF with ``.ic``. A k2/k1 moved by ±20% keeps the noise transfer function's poles inside the unit circle. The temperature coefficient of rppd cancels in the gain because R1 and R_ref track. The residual of the 127-bit triangular window is at most 0.001 FS.
+Cases worked that held: a k2/k1 moved by ±20% keeps the noise transfer function's poles inside the unit circle. The temperature coefficient of rppd cancels in the gain because R1 and R_ref track. The residual of the 127-bit triangular window is at most 0.001 FS. One case was taken as held and was wrong: that the loop recovers from a railed start by period 30, so that an ``.ic`` on the integrator outputs keeps the 32 settling periods honest. With the clock high at the start, the operating point has a DAC pulse on and C1 open, and the recovery took about 40 periods (DR10 below).
 
 Second review
 -------------

@@ -18,6 +18,9 @@ Gain of 62 dB, 58.9 dB at ff_hot
 Common-mode phase margin of 22°
    The long sense resistors made a pole with the error pair's gate and their own parasitic capacitance. 0.22 pF cmim bypasses across the sense resistors fixed it.
 
+OTA1 load out of saturation during a DAC1 pulse at ff_hot
+   The new saturation figure of ``ota_loop``, taken through a DAC1 pulse, found the VBP load M5 6 mV into triode at ff_hot, because the first-stage output rises while the second stage takes the pulse current, and M8's Vgs left only 0.39 V above it. The second-stage devices M8 and M9 went from W=4u to W=3u, which raises their Vgs and gives 9 mV at ff_hot, while the input pair keeps 13 mV at ss_cold. The differential margin stays at 61.7° or more (``ota_loop``, schematic).
+
 Integrator 2 (harquen_int2)
 ---------------------------
 
@@ -130,6 +133,12 @@ Noise bench trim moved the common mode
 
 Noise bench fine sweep did not converge at ss_cold
    The fine sweep started 1 mV from the balance point, where OTA1 is in its high-gain region, and the operating point failed with "timestep too small". Each finer sweep now starts 20 mV off balance.
+
+Loop benches measured inside an overload recovery
+   The loop decks start with the clock high, so their operating point had a DAC pulse on and C1 open, with the virtual grounds at 0.108 V and 1.092 V at tt. The ``.ic`` on x1 and x2 alone did not stop that, and loop_neg's 127-bit window opened inside the recovery (33 zeros, then six ones). The decks now hold both plates of C1 and the INT2 outputs at VREF and set the quantizer and the driver's bit latch to a 0 with ``.ic``, and give no figures when the virtual grounds start more than 10 mV apart. Recovery from an overload is a bench of its own (``loop_recovery``).
+
+Noise weighting counted flicker like white noise
+   Every DAC and bias term was weighted at the duty d = 0.5 in power. Flicker is slow against the clock, so the return-to-zero pulse scales it in amplitude and it counts at d² = 0.25, which ``harquen/noise.py`` now applies to each device's flicker line, with the rest of its noise at d. Some per-generator lines of the PSP summary are nonsense (an idid term of 14 mV), so white noise is taken as the device's total less its flicker in power.
 
 Noise bench DAC1 steered to the wrong branch at ff_hot
    With the clock held high, the driver's bit latch is closed and has two DC states, and at ff_hot the operating point settled on bit 0, so the trim found no balance. The bench now sets DAC1's switch gates with static levels through 1 kΩ.

@@ -69,22 +69,22 @@ C {devices/lab_pin.sym} 440 230 2 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l27 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 440 260 2 0 {name=l28 sig_type=std_logic lab=VDD}
 T {W=1.62u L=4u  matched to M6} 490 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M8 l=350n w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M8 l=350n w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 860 290 2 0 {name=l29 sig_type=std_logic lab=VOP}
 C {devices/lab_pin.sym} 860 230 2 0 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l31 sig_type=std_logic lab=S1P}
 C {devices/lab_pin.sym} 860 260 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {W=4u L=0.35u  short L for the output pole, Vgs keeps M4 saturated} 910 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=M9 l=350n w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W=3u L=0.35u  short L for the output pole, Vgs keeps M4 and M5 saturated at ff_hot} 910 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=M9 l=350n w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 1280 290 2 0 {name=l33 sig_type=std_logic lab=VON}
 C {devices/lab_pin.sym} 1280 230 2 0 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l35 sig_type=std_logic lab=S1N}
 C {devices/lab_pin.sym} 1280 260 2 0 {name=l36 sig_type=std_logic lab=VDD}
-T {W=4u L=0.35u  matched to M8} 1330 220 0 0 0.2 0.2 {}
+T {W=3u L=0.35u  matched to M8} 1330 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=M10 l=20u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.87p ad=1.87p ps=11.68u pd=11.68u}
