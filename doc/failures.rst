@@ -63,6 +63,18 @@ VDUMP1 buffer at 25° of phase margin
 VDUMP1 buffer offset of -0.5 mV from its sink
    Drain-induced barrier lowering made the L=20u sink carry 23% more than its width ratio, so the output ran off the mirror's density. A narrower sink (4u) brought it to 0.04 to 0.17 mV.
 
+Five-transistor bias amplifier without room at ss_cold (scratch decks, proposed chain)
+   With a weak-inversion NMOS pair at VREF the pair's sources sit at 0.43 V, and a PMOS diode load at 1.08 V sits near 0.50 V, which leaves the diode-side device well under its Vdsat of 0.09 V. A level shifter after the amplifier cannot cure this. The proposed bias amplifier is a folded cascode, whose folding nodes sit near 0.63 V and whose output reaches the low SOURCE_GATE directly.
+
+Sink replica in triode at ff_hot (scratch decks, proposed chain)
+   An undegenerated weak-inversion NMOS on the tap has a Vgs of 0.08 V at ff_hot against a Vdsat of 0.136 V, so as a plain diode it left the sink current 2.4% above the source current. A cascode on the diode does not fit. An NMOS follower as level shift either missed the window between the feed and the cascode, because its Vgs moves by 0.14 V from ss_cold to ff_hot, or without the cascode left the replica at 0.2 to 0.5 V of Vds and the sink current 0.4 to 2.1% low through drain-induced barrier lowering. A small amplifier now holds the replica's drain at 0.4 V, and the currents agree within 0.12%.
+
+Tap moved by the replica's current (scratch decks, proposed chain)
+   With R_ref's strings tapped at a third, the replica's 1 µA into the tap raised it by 21 mV and the source current fell 5.5%. The bottom of R_ref is now seven R1 units in parallel, one for each unit current that flows there, which puts the tap at exactly VREF/3 with one R1 in every sink unit.
+
+Master loop at 41° with the full-current pair (scratch decks, proposed chain)
+   The source units' gates give SOURCE_GATE about 40 pF, which was not enough against a 29 µS pair and the poles near 1 MHz at ``rref`` and at the master's source nodes. A Miller capacitor to ``rref`` and a capacitor across the R_ref strings lowered the margin further. The pair runs at half current with 5 pF on SOURCE_GATE, which gives 64° or more in the scratch AC decks.
+
 Integrators, second cut
 -----------------------
 
