@@ -95,3 +95,73 @@ Second review
      - The VDUMP1 buffer's stability was never measured, so it could ring at every DAC edge while ``bias_pm`` passed on the V-to-I loop alone.
      - ``bias_loop`` also breaks the VDUMP1 buffer's loop with its DAC load and reports the lowest margin of all loops as ``pm_deg``.
      - ``bias_loop`` (row bias_pm).
+
+Third review, of the first cut
+------------------------------
+
+The landed first cut was read as at a design review, from its netlists, benches, run logs, noise terms and waveforms at every corner, and from three loop runs at tt with inputs that the project does not use. Each case below was checked against those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR10
+     - high
+     - The loop benches start with the clock high, so the operating point had a DAC pulse on and C1 open. At tt VGP started at 0.108 V and VGN at 1.092 V, and loop_neg's bits were 33 zeros, then six ones, so the measured window opened inside the overload recovery.
+     - Both plates of C1 and the INT2 outputs start at VREF, and the quantizer and the driver's bit latch start holding a 0, by ``.ic``. A deck whose virtual grounds start more than 10 mV apart gives no figures. Recovery from an overload is a bench of its own.
+     - ``loop_pos`` and ``loop_neg`` at every corner and seed. ``loop_recovery`` steps the input from +1.2 FS back to 0 and counts the periods until every 16-bit window is within 0.25 FS of it (row overload_recovery, at most 64 periods).
+   * - DR11
+     - high
+     - Every DAC and bias term was weighted at d = 0.5 in power. Flicker noise is slow against the clock, so a return-to-zero pulse scales it in amplitude and it counts at d² = 0.25, and bias noise that reaches OTA1 and INT2 outside the pulse counts in full. Re-weighted, the landed run gives 67.5, 64.9 and 72.7 µVrms (tt, ss_cold, ff_hot).
+     - ``harquen/noise.py`` splits each device's flicker line from the rest of its noise and weights each by its own rule. The noise bench feeds DAC1 and integrator 1 from separate copies of the bias cell, so that each copy's noise is counted by its own rule.
+     - Known-answer tests in ``tests/test_noise.py``: seeded white and slow sequences gated by a 50% pulse keep 0.5 and 0.25 of their baseband power within 5%, and a missing or garbled flicker line fails. The noise row at every corner.
+   * - DR12
+     - high
+     - The bias chain set the noise. At ff_hot, before weighting, the bias OTA's loads gave 62 and 61 µVrms, the pass device 57 and the N-side slave 50, while the bias OTA's input noise reaches the input one for one.
+     - A new bias and DAC1 reference chain: every device that sets a DAC1 current stands on 0.2 V of rppd degeneration made of R1 units, the bias amplifier is sized like OTA1's input stage, and the sink side has its own replica so that source and sink share little. The per-device budget is in the design notes.
+     - The noise row at every corner.
+   * - DR13
+     - medium
+     - INT2's pair ran at 0.5 µA a side and steered fully at about ±0.21 V per side of x1, while the -2 dBFS peak is 194 mV per side at RC factor 0.82. There its incremental Gm was about 31% low.
+     - Each INT2 side is biased at twice its peak signal current plus I_D2, and Rdeg is trimmed for the new Gm.
+     - ``int2_gm`` sweeps x1 over its whole range at every corner (row int2_linearity, Gm at the peak within 10% of the small-signal Gm), and ``make dr6`` runs the -2 dBFS transient.
+   * - DR14
+     - medium
+     - The effective k2/k1 was 1.92 at tt against the solved 1.75, because INT2's Gm was 2.40 µS against 2.5, and DAC2's cascode-line slave was out of saturation at ss_cold.
+     - DAC2 is trimmed at tt to the measured Gm, and its cascode gates come from stacks that keep every device saturated.
+     - ``int2_gm`` measures Gm, I_D1 and I_D2 at the same corner and prints k2/k1 (row dac2_ratio at tt).
+
+Review of the new bias chain
+----------------------------
+
+The proposed bias and DAC1 reference chain was read by a reviewer who had only the specification and the design notes, and who worked cases at the worst corners with decks of single kit devices and of the chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The proposal's bias points came from single-finger devices up to 80 µm wide, beyond the model's 10 µm per finger. Fingered, the source unit's Vsg at 1 µA is about 0.12 V lower, so the source gate line sits near 0.80 V at ff_hot and the folded cascode's output branch is 38 mV short of room. At ff, 85 °C and 1.08 V the reference node could sit 35 mV high, a 5.9% DAC gain error.
+     - Every device is fingered at 10 µm or less and the line voltages are restated. The folding sources stand on less degeneration to give the output branch room.
+     - ``bias_loop`` (its saturation figure and master error at every corner) and the range crossings.
+   * - R2
+     - low
+     - At 85 °C and 1.08 V the DAC1 source stack is 2 to 7 mV short of room, and a DAC1 unit sits one switch drop below the master's Vds.
+     - See the design notes for what was built.
+     - The range crossings, with DAC1's saturation in both phases.
+   * - R3
+     - medium
+     - In the reviewer's DAC1 transient decks the pulse charge after a 1 and after a 0 differs by 0.10 to 0.12%, through the floating node between switch and cascode of each idle branch.
+     - Checked on the real cell with ``dac_isi`` at every corner, schematic and extracted.
+     - ``dac_isi`` (row dac1_isi).
