@@ -1,4 +1,4 @@
-integrator-2 transconductance and DC gain
+integrator-2 transconductance, DAC2 ratio, settling, saturation and DC gain
 
 * supply and bias; the bias cell has its own DC reference so that any AC drive on VREF stays out of it
 VDD vdd 0 {vdd}
@@ -18,14 +18,37 @@ RX1N dn x1n 1k
 
 x1 x1p x1n x2p x2n dlp dln dhp dhn vref vbp vbn vdd vss harquen_int2
 
-* output hold at 0.6 V: VHP and VHN are measurement sources that read the output currents
+* output hold: VHP and VHN are measurement sources that read the output currents
 * RHP and RHN are opened to 1e15 Ohm for the gain run
 VHP hp 0 0.6
 VHN hn 0 0.6
 RHP x2p hp 1
 RHN x2n hn 1
 
-* DAC2 steps (bench stimuli in place of DAC2's cascoded outputs): 0.43 uA into DLP, then out of DHP
+* DAC2 on the cascode sources as in the modulator. The 0 V sources read its current, positive
+* into DL from its source and out of DH into its sink.
+VMLP dlp_d dlp 0
+VMLN dln_d dln 0
+VMHP dhp dhp_d 0
+VMHN dhn dhn_d 0
+xdac2 dlp_d dln_d dhp_d dhn_d pd p1 p0 nd n1 n0 vbp vbn vdd vss harquen_dac2
+
+* DAC2 switch gates from static levels through 1 kOhm, dump state until altered
+VGPD pd_s 0 0
+VGP1 p1_s 0 {vdd}
+VGP0 p0_s 0 {vdd}
+VGND nd_s 0 {vdd}
+VGN1 n1_s 0 0
+VGN0 n0_s 0 0
+RGPD pd_s pd 1k
+RGP1 p1_s p1 1k
+RGP0 p0_s p0 1k
+RGND nd_s nd 1k
+RGN1 n1_s n1 1k
+RGN0 n0_s n0 1k
+
+* DAC2 steps for the settling run (bench stimuli in place of DAC2's pulse): I_D2 into DLP, then
+* out of DHP. The amplitude is set to the I_D2 measured below.
 IDL 0 dlp pulse(0 0.43u 10n 1n 1n 1 2)
 IDH dhp 0 pulse(0 0.43u 410n 1n 1n 1 2)
 
@@ -35,50 +58,185 @@ CWLN dln vss 15f
 CWHP dhp vss 15f
 CWHN dhn vss 15f
 
+* DAC1 copy held in its pulse state (bit 1) into nodes at VREF, for I_D1 at this corner
+VOUT1 vout1 0 0.6
+VS1GP s1gp vout1 0
+VS1GN s1gn vout1 0
+VHI hi_s 0 {vdd}
+VLO lo_s 0 0
+RHI hi_s hi 1k
+RLO lo_s lo 1k
+xdac1 s1gp s1gn vdump1 hi lo hi lo hi lo vbp vbn vdd vss harquen_dac1
+
 .control
 set num_threads=1
 
-* Gm = d(i_X2P - i_X2N) / d(X1P - X1N) over +-50 mV
-dc VDP -0.025 0.025 0.0025
+* Gm = d(i_X2P - i_X2N) / d(X1P - X1N) over +-0.5 V differential, DAC2 in its dump state
+dc VDP -0.25 0.25 0.0025
 let x1 = 2*(v(dp) - v(cm))
 let idiff = i(VHP) - i(VHN)
 let gm_curve = deriv(idiff) / deriv(x1)
-let ip_hi = idiff[length(idiff)-1]
-let ip_lo = idiff[0]
 meas dc gm_mid find gm_curve at=0
-let gm_us = (ip_hi - ip_lo) / 0.1 * 1e6
-let gm_center_us = gm_mid * 1e6
-print gm_us gm_center_us
+meas dc gm_pos find gm_curve at=0.194
+meas dc gm_neg find gm_curve at=-0.194
+let gm_us = gm_mid * 1e6
+let ratio_pos = gm_pos / gm_mid
+let ratio_neg = gm_neg / gm_mid
+let gm_peak_ratio = ratio_pos
+if abs(ratio_neg - 1) > abs(ratio_pos - 1)
+  let gm_peak_ratio = ratio_neg
+end
+let gm_peak_us = gm_peak_ratio * gm_us
+let gm_pos_us = gm_pos * 1e6
+let gm_neg_us = gm_neg * 1e6
+echo Gm at +388 mV $&gm_pos_us uS, at -388 mV $&gm_neg_us uS
+echo gm_us = $&gm_us
+echo gm_peak_us = $&gm_peak_us
+echo gm_peak_ratio = $&gm_peak_ratio
 
-* folding and DAC2 nodes against the output: X2 held 0.15 V apart per side
+* values carried past this plot are kept as strings
+set gm = "$&gm_mid"
+
+* DAC currents at x1 = 0 with X2 held at VREF: DAC1 copy in its pulse state, DAC2 in bit 1 and
+* then bit 0, each polarity read where it enters INT2
+alter VDP dc=0
 op
-let dh0 = v(dhp)
-let dl0 = v(dlp)
-set dh0 = "$&dh0"
-set dl0 = "$&dl0"
-alter VHP dc=0.75
-alter VHN dc=0.45
+let vhigh = v(vdd)
+set vhigh = "$&vhigh"
+let i_d1 = (i(VS1GN) - i(VS1GP)) / 2
+set i_d1 = "$&i_d1"
+alter VGPD dc=$vhigh
+alter VGND dc=0
+alter VGP1 dc=0
+alter VGN1 dc=$vhigh
 op
-let dh_shift_mv = 1000*(v(dhp) - $dh0)
-let dl_shift_mv = 1000*(v(dlp) - $dl0)
-print dh_shift_mv dl_shift_mv
+let source_one = i(VMLN)
+let sink_one = i(VMHP)
+set source_one = "$&source_one"
+set sink_one = "$&sink_one"
+alter VGP1 dc=$vhigh
+alter VGN1 dc=0
+alter VGP0 dc=0
+alter VGN0 dc=$vhigh
+op
+let source_ua = ($source_one + i(VMLP)) / 2 * 1e6
+let sink_ua = ($sink_one + i(VMHN)) / 2 * 1e6
+let i_d2 = (source_ua + sink_ua) / 2 * 1e-6
+set i_d2 = "$&i_d2"
+let i_d1_ua = $i_d1 * 1e6
+let i_d2_ua = i_d2 * 1e6
+echo I_D1 $&i_d1_ua uA, I_D2 $&i_d2_ua uA (source $&source_ua uA, sink $&sink_ua uA)
+
+* effective ratio for the solved k1 = 2, k2 = 3.5, with C1 = 12 pF and T = 390.625 ns
+let k2_over_k1 = $i_d2 * 12e-12 / ($gm * $i_d1 * 390.625e-9)
+echo k2_over_k1 = $&k2_over_k1
+
+* saturation: lowest Vds - Vdsat over INT2 and DAC2 at x1 = 0 and at the 388 mV peak, X2 at 0 and
+* +-0.15 V per side, DAC2 in its dump, bit-1 and bit-0 states. Left out are the DAC2 switches, its
+* bias devices MBD3 and MBP3, which work in triode by design, and a DAC2 cascode that carries under
+* 10 nA because its branch is off.
+set sat_margin = 1
+foreach state 0 1 2
+  alter VGPD dc=$vhigh
+  alter VGND dc=0
+  alter VGP1 dc=$vhigh
+  alter VGN1 dc=0
+  alter VGP0 dc=$vhigh
+  alter VGN0 dc=0
+  if $state = 0
+    alter VGPD dc=0
+    alter VGND dc=$vhigh
+    set state_name = dump
+  end
+  if $state = 1
+    alter VGP1 dc=0
+    alter VGN1 dc=$vhigh
+    set state_name = bit-1
+  end
+  if $state = 2
+    alter VGP0 dc=0
+    alter VGN0 dc=$vhigh
+    set state_name = bit-0
+  end
+  foreach x1side 0 0.194 -0.194
+    foreach x2side 0 0.15 -0.15
+      alter VDP dc=$x1side
+      alter VHP dc=0.6+$x2side
+      alter VHN dc=0.6-$x2side
+      op
+      let low = 1
+      set low_device = none
+      foreach device x1.xm1.nsg13_lv_nmos x1.xm2.nsg13_lv_nmos x1.xm3.nsg13_lv_nmos
++ x1.xm4.nsg13_lv_nmos x1.xm5.nsg13_lv_pmos x1.xm6.nsg13_lv_pmos x1.xm7.nsg13_lv_pmos
++ x1.xm8.nsg13_lv_pmos x1.xm9.nsg13_lv_nmos x1.xm10.nsg13_lv_nmos x1.xm11.nsg13_lv_nmos
++ x1.xm12.nsg13_lv_nmos x1.xm13.nsg13_lv_nmos x1.xm14.nsg13_lv_pmos x1.xm15.nsg13_lv_nmos
++ x1.xm16.nsg13_lv_pmos x1.xm17.nsg13_lv_pmos x1.xm18.nsg13_lv_nmos x1.xm19.nsg13_lv_nmos
++ x1.xm20.nsg13_lv_nmos x1.xm21.nsg13_lv_nmos x1.xm22.nsg13_lv_nmos x1.xm23.nsg13_lv_nmos
++ x1.xm24.nsg13_lv_nmos x1.xm25.nsg13_lv_pmos x1.xm26.nsg13_lv_pmos x1.xm27.nsg13_lv_pmos
++ x1.xm28.nsg13_lv_nmos x1.xm30.nsg13_lv_pmos x1.xm31.nsg13_lv_nmos xdac2.xmp1.nsg13_lv_pmos
++ xdac2.xmn1.nsg13_lv_nmos xdac2.xmcp1.nsg13_lv_pmos xdac2.xmcp2.nsg13_lv_pmos
++ xdac2.xmcp3.nsg13_lv_pmos xdac2.xmcn1.nsg13_lv_nmos xdac2.xmcn2.nsg13_lv_nmos
++ xdac2.xmcn3.nsg13_lv_nmos xdac2.xmbp2.nsg13_lv_pmos xdac2.xmbr2.nsg13_lv_nmos
++ xdac2.xmbn1.nsg13_lv_nmos xdac2.xmbp1.nsg13_lv_pmos xdac2.xmrl1.nsg13_lv_nmos
++ xdac2.xmrl2.nsg13_lv_nmos xdac2.xmrh1.nsg13_lv_pmos xdac2.xmrh2.nsg13_lv_pmos
+        let vds = abs(@n.{$device}[vds])
+        let vdsat = abs(@n.{$device}[vdss])
+        let ids = abs(@n.{$device}[ids])
+        if ids > 10e-9
+          if vds - vdsat < low
+            let low = vds - vdsat
+            set low_device = $device
+          end
+        end
+      end
+      let low_mv = 1000 * low
+      echo margin at x1 $x1side x2 $x2side per side, DAC2 $state_name: $&low_mv mV, $low_device
+      if low < $sat_margin
+        set sat_margin = "$&low"
+      end
+    end
+  end
+end
+let sat_margin_mv = 1000 * $sat_margin
+echo sat_margin_mv = $&sat_margin_mv
+
+* DAC2 step settling at x1 = 0 and at the -388 mV peak, where the DHP cascode carries least.
+* The figure is the last time the held X2P current is more than 5% of the step from its final value.
+alter VGPD dc=0
+alter VGND dc=$vhigh
+alter VGP1 dc=$vhigh
+alter VGN1 dc=0
+alter VGP0 dc=$vhigh
+alter VGN0 dc=0
 alter VHP dc=0.6
 alter VHN dc=0.6
-
-* DAC2 step settling: last time the held X2P current is more than 5% of the step from its final value
-tran 0.05n 800n 0 0.5n
-let ip = i(VHP)
-meas tran ip0 find ip at=9n
-meas tran ip1 find ip at=400n
-meas tran ip2 find ip at=800n
-let late_dl = (abs(ip - ip1) gt 0.05*abs(ip1 - ip0)) * (time gt 9n) * (time lt 400n)
-let late_dh = (abs(ip - ip2) gt 0.05*abs(ip2 - ip1)) * (time gt 409n)
-let dl_settle_ns = (vecmax(time * late_dl) - 10.5n) * 1e9
-let dh_settle_ns = (vecmax(time * late_dh) - 410.5n) * 1e9
-let dac2_settle_ns = max(dl_settle_ns, dh_settle_ns)
-print dl_settle_ns dh_settle_ns dac2_settle_ns
+alter @IDL[pulse] = [ 0 $i_d2 10n 1n 1n 1 2 ]
+alter @IDH[pulse] = [ 0 $i_d2 410n 1n 1n 1 2 ]
+set dac2_settle = 0
+foreach x1side 0 -0.194
+  alter VDP dc=$x1side
+  tran 0.05n 800n 0 0.05n
+  let ip = i(VHP)
+  meas tran ip0 find ip at=9n
+  meas tran ip1 find ip at=400n
+  meas tran ip2 find ip at=800n
+  let err_dl = abs(ip - ip1) / abs(ip1 - ip0)
+  let err_dh = abs(ip - ip2) / abs(ip2 - ip1)
+  meas tran t_dl when err_dl=0.05 cross=last from=10n to=400n
+  meas tran t_dh when err_dh=0.05 cross=last from=410n to=800n
+  let dl_ns = (t_dl - 10.5e-9) * 1e9
+  let dh_ns = (t_dh - 410.5e-9) * 1e9
+  echo settling at x1 $x1side per side: into DLP $&dl_ns ns, out of DHP $&dh_ns ns
+  let slowest = max(dl_ns, dh_ns)
+  if slowest > $dac2_settle
+    set dac2_settle = "$&slowest"
+  end
+end
+let dac2_settle_ns = $dac2_settle
+echo dac2_settle_ns = $&dac2_settle_ns
 
 * DC gain with C2 and the outputs free
+alter VDP dc=0
 alter RHP 1e15
 alter RHN 1e15
 ac dec 5 1m 1k
@@ -86,6 +244,6 @@ let gain = (v(x2p) - v(x2n)) / (v(x1p) - v(x1n))
 let gain_mag = mag(gain)
 meas ac gain_1mhz find gain_mag at=1m
 let gain_db = db(gain_1mhz)
-print gain_db
+echo gain_db = $&gain_db
 .endc
 .end

@@ -33,6 +33,24 @@ Common-mode phase margin of 38°
 DC gain of 43 dB
    The NMOS side's output resistance was too low. An L=20u cascode, L=10u sinks and a lower cascode gate voltage brought it above 50 dB.
 
+Top sources and tails apart by 12% over corners
+   In the first re-bias for the x1 range the tails moved to a new low-Vdsat line fed from VBP, while the top-source master stayed on a narrow VBN unit. At ss_cold the VBN unit fell by 22% and the VBP line by 10%, so with x1 at its peak and DAC2 sinking the PMOS cascode lost its current and DHP fell to 0.70 V. The master now takes one unit of the same line (VT), so the top sources and the tails keep their ratio.
+
+Master cascode replica out of saturation at ff_hot
+   M29 kept 43 mV of Vds against 149 mV of Vdsat at ff_hot, because the master's low Vsg there leaves less room than the top sources' Vds. M29 was removed. The master's larger Vds costs about 2% of top current through channel-length modulation, which the CMFB takes up.
+
+NMOS cascodes out of saturation at ff_hot
+   With the cascode gate from a strong-inversion diode, DL rose by 70 mV from ss_cold to ff_hot, because the Vgs of the moderately inverted cascode falls faster with temperature than the diode's. A wider diode moved DL without flattening it. The gate is now a replica of the cascode at its current density standing on an rppd resistor. The bias current times the resistance is the same at every corner, so DL stays at 0.24 V within 5 mV.
+
+DAC2 step into DL took 9.9 ns at ff_hot
+   The NMOS cascode's charge set the settling. Narrowing it at L=2.5u did not help, and a 4u/2u cascode brought it to 7.7 ns.
+
+DC gain of 46 dB
+   At 1.5 µA per tail and 3 µA per top source the output resistance falls with the current, and the NMOS side sets it (120 MΩ against 290 MΩ on the PMOS side at tt). Sinks of L=80u gave only 1.6 dB more, because the sink's Early voltage grows little beyond L=40u at its 0.24 V of Vds, and they took the CMFB margin to 45°. A longer NMOS cascode slows the DAC2 step past 10 ns. The gain stays at 44.6 to 46.2 dB, below the 50 dB of the plan.
+
+DAC2 settling read on the time grid
+   The bench took the last sample outside 5% on a 0.5 ns grid and gave 8.75 ns at every corner. It now interpolates the last crossing, and also steps with x1 at its -388 mV peak, where the PMOS cascode carries least.
+
 Bias (harquen_bias)
 -------------------
 
@@ -98,6 +116,9 @@ DAC2 with DAC1's sizes
 
 DAC2 dump replica too high
    The low replica node sat at 0.63 V and left the PMOS dump cascode 3 mV of margin at ss_cold. A narrower follower fixed it.
+
+DAC2 cascode lines out of room at both extreme corners
+   Each cascode gate came from a stack of two diodes, whose voltage rises at cold while the Vdsat of the current source falls. At ss_cold the VCN slave MBP2 was 103 mV out of saturation, and at ff_hot MN1 kept 22 mV. The lower diode of each stack became a long device in triode with its gate on the cascode line (a self-biased, Sooch stack), and the cascodes went from 0.3u to 0.6u wide for about 30 mV less Vgs. The ISI rose from 0.032% to 0.058%.
 
 Whole loop
 ----------
