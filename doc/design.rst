@@ -66,7 +66,7 @@ Blocks
    * - ``harquen_ota``
      - Two-stage Miller fully differential OTA for integrator 1, about 18 µA. NMOS input pair W=40u L=4u on a 4 µA tail, PMOS second stage at about 6 µA per side, 0.5 pF Miller capacitors with nulling resistors (17 MHz unity-gain crossing at tt), and resistive CMFB through 1.5 MΩ sense resistors bypassed by 0.22 pF.
    * - ``harquen_int2``
-     - Degenerated NMOS pair (16u/1u, Rdeg = 1490 µm of rppd, 757 kΩ at tt, between the sources) on 1.5 µA tails per side, folded into cascoded outputs on C2 = 5 pF per side. The tails, the top-source master and the CMFB tails all mirror one local line (VT): a 0.3 µA VBP slave into a wide diode near weak inversion. The tails then need little room at the low x1 peak, and the 3 µA top sources keep a fixed ratio to them at every corner, so the PMOS cascode still carries 0.37 µA at ss_cold when x1 is at its peak and DAC2 sinks from the same side. The PMOS cascode sources (DHP, DHN) and the NMOS cascode sources (DLP, DLN) are brought out for DAC2. The cascodes are small and short (4u/0.35u PMOS, 4u/2u NMOS), so that a DAC2 step reaches the output within 10 ns. The NMOS cascode gate is a replica of the cascode standing on an rppd resistor, which holds DLP and DLN at about 0.24 V at every corner, because the bias current times the resistance does not follow the corner. Its DC gain is 44.6 to 46.2 dB over the corners (``int2_gm``, schematic), below the 50 dB of the plan (see the design failure notes).
+     - Degenerated NMOS pair (16u/1u, Rdeg = 1490 µm of rppd, 757 kΩ at tt, between the sources) on 1.5 µA tails per side, folded into cascoded outputs on C2 = 5 pF per side. The tails, the top-source master and the CMFB tails all mirror one local line (VT): a 0.3 µA VBP slave into a wide diode near weak inversion. The tails then need little room at the low x1 peak, and the 3 µA top sources keep a fixed ratio to them at every corner, so the PMOS cascode still carries 0.37 µA at ss_cold when x1 is at its peak and DAC2 sinks from the same side. The PMOS cascode sources (DHP, DHN) and the NMOS cascode sources (DLP, DLN) are brought out for DAC2. The cascodes are small and short (4u/0.35u PMOS, 4u/2u NMOS), so that a DAC2 step reaches the output within 10 ns. The NMOS cascode gate is a replica of the cascode standing on an rppd resistor, which holds DLP and DLN at about 0.24 V at every corner, because the bias current times the resistance does not follow the corner. Its DC gain is 44.6 to 46.2 dB over the corners (``int2_gm``, schematic), below the 50 dB of the plan (see the design failure notes). INT2 and DAC2 together draw 2.5 µA more than in the first cut, and the modulator takes 52.5 µW at tt (``loop_pos``, schematic).
    * - ``harquen_quantizer``
      - StrongARM latch with a 3u/2u input pair, two inverters per side and a NAND SR latch. It evaluates while CKQ is high.
    * - ``harquen_dac1``
