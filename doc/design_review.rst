@@ -49,7 +49,7 @@ First review
      - medium
      - "Gm = 1/Rdeg" read two ways. One Rdeg between the sources gives Gm = 2/Rdeg, so DAC2 would carry half its current and the SQNR at -6 dBFS would fall from 83 to 58 dB.
      - Gm is defined as Δi_x2/Δv_x1, differential. The design script takes Gm as measured on the INT2 bench.
-     - ``tests/test_design.py`` (200 kΩ between the sources gives 10 µS) and the ``int2_gm`` bench, which measures 2.40 µS at tt (schematic). No locked row uses ``int2_gm``, so ``signoff run`` skips it; it is run with ``signoff sim signoff/harquen.toml int2_gm``.
+     - ``tests/test_design.py`` (200 kΩ between the sources gives 10 µS) and the ``int2_gm`` bench, which measures Gm at every corner (2.499 µS at tt after the third review's re-trim, schematic) and feeds the project's own rows on INT2's linearity, saturation and DAC2 settling and on k2/k1.
    * - DR8
      - medium
      - The CI time of the 22 whole-loop runs rested on a guess.
