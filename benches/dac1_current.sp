@@ -4,7 +4,7 @@ DAC1 current against VREF over R1, static, for mismatch samples
 VDD vdd 0 {vdd}
 VREFS vref_s 0 0.6
 RREF vref_s vref 1k
-xbias vref vbp vbn vdump1 vdd 0 harquen_bias
+xbias vref vbp vbn vdump1 source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_bias
 
 * DAC1 steered to its bit-1 branches by static gate levels through 1 kOhm, outputs and dump held at 0.6 V
 Vlo lo_s 0 0
@@ -15,7 +15,7 @@ Vout out 0 0.6
 Vsource out source_out 0
 Vsink sink_out out 0
 Vdump dump out 0
-xdac1 sink_out source_out dump hi lo hi lo hi lo vbp vbn vdd 0 harquen_dac1
+xdac1 sink_out source_out dump hi lo hi lo hi lo source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 
 * the two input resistors of integrator 1, 0.6 V across each, in the same sample
 Vr1 r1_top 0 0.6

@@ -6,7 +6,7 @@ harquen feedback DAC intersymbol interference
 Vdd vdd 0 {vdd}
 
 * bias, cascode lines and VDUMP1 from harquen_bias, shared by every copy
-xbias vref vbp vbn vdump1 vdd 0 harquen_bias
+xbias vref vbp vbn vdump1 source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_bias
 
 * clock and bit sources, each copy takes them through its own 1 kOhm, 1 ns edges,
 * bits change 5 ns after CLK falls
@@ -45,7 +45,7 @@ Vm2hpa d2hpa hpa 0
 Vm2hna d2hna hna 0
 Vddda vddda 0 {vdd}
 xdrva clka q_a qb_a ckqa pda p1a p0a nda n1a n0a vddda 0 harquen_dacdrv
-xdac1a d1gpa d1gna d1da pda p1a p0a nda n1a n0a vbp vbn vdd 0 harquen_dac1
+xdac1a d1gpa d1gna d1da pda p1a p0a nda n1a n0a source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 xdac2a d2lpa d2lna d2hpa d2hna pda p1a p0a nda n1a n0a vbp vbn vdd 0 harquen_dac2
 
 * copy b: x2 preset +0.15 V per side
@@ -70,7 +70,7 @@ Vm2hpb d2hpb hpb 0
 Vm2hnb d2hnb hnb 0
 Vdddb vdddb 0 {vdd}
 xdrvb clkb q_b qb_b ckqb pdb p1b p0b ndb n1b n0b vdddb 0 harquen_dacdrv
-xdac1b d1gpb d1gnb d1db pdb p1b p0b ndb n1b n0b vbp vbn vdd 0 harquen_dac1
+xdac1b d1gpb d1gnb d1db pdb p1b p0b ndb n1b n0b source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 xdac2b d2lpb d2lnb d2hpb d2hnb pdb p1b p0b ndb n1b n0b vbp vbn vdd 0 harquen_dac2
 
 * copy c: x2 preset -0.15 V per side
@@ -95,7 +95,7 @@ Vm2hpc d2hpc hpc 0
 Vm2hnc d2hnc hnc 0
 Vdddc vdddc 0 {vdd}
 xdrvc clkc q_c qb_c ckqc pdc p1c p0c ndc n1c n0c vdddc 0 harquen_dacdrv
-xdac1c d1gpc d1gnc d1dc pdc p1c p0c ndc n1c n0c vbp vbn vdd 0 harquen_dac1
+xdac1c d1gpc d1gnc d1dc pdc p1c p0c ndc n1c n0c source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 xdac2c d2lpc d2lnc d2hpc d2hnc pdc p1c p0c ndc n1c n0c vbp vbn vdd 0 harquen_dac2
 
 * static copies: bit 1 held (pulse) and dump held, drive levels through 1 kOhm,
@@ -109,11 +109,11 @@ Rhi hi_src hi 1k
 Vs1gp s1gp vout 0
 Vs1gn s1gn vout 0
 Vs1d s1d vdmp 0
-xdac1s s1gp s1gn s1d hi lo hi lo hi lo vbp vbn vdd 0 harquen_dac1
+xdac1s s1gp s1gn s1d hi lo hi lo hi lo source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 Vt1gp t1gp vout 0
 Vt1gn t1gn vout 0
 Vt1d t1d vdmp 0
-xdac1t t1gp t1gn t1d lo hi hi hi lo lo vbp vbn vdd 0 harquen_dac1
+xdac1t t1gp t1gn t1d lo hi hi hi lo lo source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 Vs2lp s2lp lo2 0
 Vs2ln s2ln lo2 0
 Vs2hp s2hp hi2 0

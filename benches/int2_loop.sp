@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VREFB refb 0 0.6
 RREFB refb vrefb 1k
-XBIAS vrefb vbp vbn vdump1 vdd vss harquen_bias
+XBIAS vrefb vbp vbn vdump1 source_gate source_cascode sink_gate sink_cascode vdd vss harquen_bias
 
 * VREF carries the AC drive: it enters the sense pairs opposite to X2, so it acts as the loop's injection
 VREF ref 0 dc 0.6 ac 1

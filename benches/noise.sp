@@ -26,9 +26,21 @@ RNONE n_one_s n_one 1k
 RNZERO n_zero_s n_zero 1k
 RNDUMP n_dump_s n_dump 1k
 
-XBIAS vref vbp vbn vdump1 vdd 0 harquen_bias
+* xbias feeds DAC1 alone and xbias_int feeds OTA1 and INT2, so that each one's noise is weighted by
+* where it goes. DAC1's outputs pass through 0 V sources, which are read instead of its devices.
+xbias vref vbp_d vbn_d vdump1 source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_bias
+xbias_int vref vbp vbn vdump1_int source_gate_int source_cascode_int sink_gate_int sink_cascode_int vdd 0 harquen_bias
 XINT1 inp inn vgp vgn x1p x1n vref vbp vbn vdd 0 harquen_int1
-XDAC1 vgp vgn vdump1 p_dump p_one p_zero n_dump n_one n_zero vbp vbn vdd 0 harquen_dac1
+VDACGP vgp dac_gp 0
+VDACGN vgn dac_gn 0
+VDACDUMP vdump1 dac_dump 0
+XDAC1 dac_gp dac_gn dac_dump p_dump p_one p_zero n_dump n_one n_zero source_gate source_cascode sink_gate sink_cascode
++ vdd 0 harquen_dac1
+
+* an R1 with 0.6 V across it from its own source, the reference for DAC1's current
+VR1 r1_top 0 0.6
+VR1REF r1_top r1_ref 0
+XR1REF r1_ref 0 0 rppd w=0.5u l=393.5u m=1 b=0
 
 * next stage on x1
 XINT2 x1p x1n x2p x2n dlp dln dhp dhn vref vbp vbn vdd 0 harquen_int2
@@ -86,7 +98,21 @@ if abs(v(vgn) - v(vdump1)) > 5m
   let ok = 0
   echo "check failed: VGN is more than 5 mV from VDUMP1"
 end
-foreach device n.xdac1.xmp1.nsg13_lv_pmos n.xdac1.xmp2.nsg13_lv_pmos n.xdac1.xmp3.nsg13_lv_pmos n.xdac1.xmcp1.nsg13_lv_pmos n.xdac1.xmn1.nsg13_lv_nmos n.xdac1.xmn2.nsg13_lv_nmos n.xdac1.xmn3.nsg13_lv_nmos n.xdac1.xmcn1.nsg13_lv_nmos n.xint1.xota.xm1.nsg13_lv_nmos n.xint1.xota.xm2.nsg13_lv_nmos n.xint1.xota.xm3.nsg13_lv_nmos n.xint1.xota.xm4.nsg13_lv_pmos n.xint1.xota.xm5.nsg13_lv_pmos n.xint1.xota.xm6.nsg13_lv_pmos n.xint1.xota.xm7.nsg13_lv_pmos n.xint1.xota.xm8.nsg13_lv_pmos n.xint1.xota.xm9.nsg13_lv_pmos n.xint1.xota.xm10.nsg13_lv_nmos n.xint1.xota.xm11.nsg13_lv_nmos n.xint1.xota.xm12.nsg13_lv_nmos n.xint1.xota.xm13.nsg13_lv_nmos n.xint1.xota.xm14.nsg13_lv_nmos
+* DAC1 through its nets: the source pushes into VGN and the sink pulls from VGP, each within 1% of
+* VREF over R1 and of each other, and every unit and cascode has its drop
+let i_source = -i(VDACGN)
+let i_sink = i(VDACGP)
+let i_ref = i(VR1REF)
+if abs(i_source/i_ref - 1) > 0.01 or abs(i_sink/i_ref - 1) > 0.01 or abs(i_source/i_sink - 1) > 0.01
+  let ok = 0
+  echo "check failed: DAC1 currents are not VREF over R1"
+end
+if abs(i(VDACDUMP)) > 1n
+  let ok = 0
+  echo "check failed: DAC1 dumps current"
+end
+print i_source i_sink i_ref
+foreach device n.xint1.xota.xm1.nsg13_lv_nmos n.xint1.xota.xm2.nsg13_lv_nmos n.xint1.xota.xm3.nsg13_lv_nmos n.xint1.xota.xm4.nsg13_lv_pmos n.xint1.xota.xm5.nsg13_lv_pmos n.xint1.xota.xm6.nsg13_lv_pmos n.xint1.xota.xm7.nsg13_lv_pmos n.xint1.xota.xm8.nsg13_lv_pmos n.xint1.xota.xm9.nsg13_lv_pmos n.xint1.xota.xm10.nsg13_lv_nmos n.xint1.xota.xm11.nsg13_lv_nmos n.xint1.xota.xm12.nsg13_lv_nmos n.xint1.xota.xm13.nsg13_lv_nmos n.xint1.xota.xm14.nsg13_lv_nmos
   let margin = @{$device}[vds] - @{$device}[vdss]
   if margin < 0
     let ok = 0
@@ -95,7 +121,7 @@ foreach device n.xdac1.xmp1.nsg13_lv_pmos n.xdac1.xmp2.nsg13_lv_pmos n.xdac1.xmp
 end
 
 if ok > 0
-  echo "operating point checked: OTA1 outputs at VREF, virtual grounds at VDUMP1, DAC1 and OTA1 saturated"
+  echo "operating point checked: OTA1 outputs at VREF, virtual grounds at VDUMP1, DAC1 currents, OTA1 saturated"
   noise v(x1p,x1n) vinp dec 20 10 10k 1
 
   * the integrated plot is current after the analysis; every device's term goes to a file of its own

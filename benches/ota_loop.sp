@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VREFB refb 0 0.6
 RREFB refb vrefb 1k
-XBIAS vrefb vbp vbn vdump1 vdd vss harquen_bias
+XBIAS vrefb vbp vbn vdump1 source_gate source_cascode sink_gate sink_cascode vdd vss harquen_bias
 
 * VREF carries the common-mode drive, so it acts as the injection in series with the error pair
 VREF ref 0 dc 0.6 ac 0
@@ -39,7 +39,7 @@ RQ qs q 1k
 VQB qbs 0 {vdd}
 RQB qbs qb 1k
 XDRV clk q qb ckq p_dump p_one p_zero n_dump n_one n_zero vdd vss harquen_dacdrv
-XDAC1 vgp vgn vdump1 p_dump p_one p_zero n_dump n_one n_zero vbp vbn vdd vss harquen_dac1
+XDAC1 vgp vgn vdump1 p_dump p_one p_zero n_dump n_one n_zero source_gate source_cascode sink_gate sink_cascode vdd vss harquen_dac1
 
 x1 vgp vgn vop von vref vbp vbn vdd vss harquen_ota
 

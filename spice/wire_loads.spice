@@ -2,7 +2,7 @@
 * Estimates for a core of about 300 um by 300 um at 0.1 to 0.15 fF/um of Metal2 and Metal3.
 
 .subckt harquen_wire_loads VGP VGN X1P X1N X2P X2N DLP DLN DHP DHN VBP VBN VDUMP1 CLK DOUT QB CKQ
-+ P_DUMP P_ONE P_ZERO N_DUMP N_ONE N_ZERO VSS
++ P_DUMP P_ONE P_ZERO N_DUMP N_ONE N_ZERO SOURCE_GATE SOURCE_CASCODE SINK_GATE SINK_CASCODE VSS
 
 * virtual grounds, R1 to OTA1 and DAC1
 CVGP VGP VSS 30f
@@ -24,6 +24,12 @@ CDHN DHN VSS 15f
 CVBP VBP VSS 60f
 CVBN VBN VSS 60f
 CVDUMP1 VDUMP1 VSS 25f
+
+* DAC1 gate and cascode lines, bias cell to DAC1 only
+CSOURCEGATE SOURCE_GATE VSS 15f
+CSOURCECASCODE SOURCE_CASCODE VSS 15f
+CSINKGATE SINK_GATE VSS 15f
+CSINKCASCODE SINK_CASCODE VSS 15f
 
 * clock and bit
 CCLK CLK VSS 20f

@@ -1,203 +1,192 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VGP}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VGN}
-C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VDUMP1}
-C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=P_DUMP}
-C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=P_ONE}
-C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=P_ZERO}
-C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=N_DUMP}
-C {devices/ipin.sym} -200 280 0 0 {name=p8 lab=N_ONE}
-C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=N_ZERO}
-C {devices/ipin.sym} -200 360 0 0 {name=p10 lab=VBP}
-C {devices/ipin.sym} -200 400 0 0 {name=p11 lab=VBN}
-C {devices/iopin.sym} -200 440 0 0 {name=p12 lab=VDD}
-C {devices/iopin.sym} -200 480 0 0 {name=p13 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MP1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VGP}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VGN}
+C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VDUMP1}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=P_DUMP}
+C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=P_ONE}
+C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=P_ZERO}
+C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=N_DUMP}
+C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=N_ONE}
+C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=N_ZERO}
+C {devices/ipin.sym} -300 360 0 0 {name=p10 lab=SOURCE_GATE}
+C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=SOURCE_CASCODE}
+C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=SINK_GATE}
+C {devices/ipin.sym} -300 480 0 0 {name=p13 lab=SINK_CASCODE}
+C {devices/iopin.sym} -300 520 0 0 {name=p14 lab=VDD}
+C {devices/iopin.sym} -300 560 0 0 {name=p15 lab=VSS}
+T {source units} 100 -100 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RP1 w=0.5u l=393.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 -30 1 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 30 3 0 {name=l2 sig_type=std_logic lab=ps1}
+T {R1 unit, 0.2 V of degeneration} 160 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 l=10u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=12.24p ad=12.24p ps=75.06u pd=75.06u}
+C {devices/lab_pin.sym} 540 -30 1 0 {name=l3 sig_type=std_logic lab=ps1}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l4 sig_type=std_logic lab=SOURCE_GATE}
+C {devices/lab_pin.sym} 540 30 3 0 {name=l5 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 540 0 2 0 {name=l6 sig_type=std_logic lab=VDD}
+T {1 uA unit, fingers of 8u, matched to the master} 580 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 0 0 0 {name=RP2 w=0.5u l=393.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 940 -30 1 0 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 940 30 3 0 {name=l8 sig_type=std_logic lab=ps2}
+T {R1 unit, 0.2 V of degeneration} 1000 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MP2 l=10u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=12.24p ad=12.24p ps=75.06u pd=75.06u}
+C {devices/lab_pin.sym} 1380 -30 1 0 {name=l9 sig_type=std_logic lab=ps2}
+C {devices/lab_pin.sym} 1340 0 0 0 {name=l10 sig_type=std_logic lab=SOURCE_GATE}
+C {devices/lab_pin.sym} 1380 30 3 0 {name=l11 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 1380 0 2 0 {name=l12 sig_type=std_logic lab=VDD}
+T {1 uA unit, fingers of 8u, matched to the master} 1420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1780 0 0 0 {name=RP3 w=0.5u l=393.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1780 -30 1 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 30 3 0 {name=l14 sig_type=std_logic lab=ps3}
+T {R1 unit, 0.2 V of degeneration} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MP3 l=10u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=12.24p ad=12.24p ps=75.06u pd=75.06u}
+C {devices/lab_pin.sym} 2220 -30 1 0 {name=l15 sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l16 sig_type=std_logic lab=SOURCE_GATE}
+C {devices/lab_pin.sym} 2220 30 3 0 {name=l17 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 2220 0 2 0 {name=l18 sig_type=std_logic lab=VDD}
+T {1 uA unit, fingers of 8u, matched to the master} 2260 40 0 0 0.2 0.2 {}
+T {sink units} 100 200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MN1 l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.5p ad=8.5p ps=51.7u pd=51.7u}
+C {devices/lab_pin.sym} 120 270 1 0 {name=l19 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 80 300 0 0 {name=l20 sig_type=std_logic lab=SINK_GATE}
+C {devices/lab_pin.sym} 120 330 3 0 {name=l21 sig_type=std_logic lab=ns1}
+C {devices/lab_pin.sym} 120 300 2 0 {name=l22 sig_type=std_logic lab=VSS}
+T {1 uA unit, fingers of 10u, matched to the replica} 160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=RN1 w=0.5u l=393.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 520 270 1 0 {name=l23 sig_type=std_logic lab=ns1}
+C {devices/lab_pin.sym} 520 330 3 0 {name=l24 sig_type=std_logic lab=VSS}
+T {R1 unit, 0.2 V of degeneration} 580 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 300 0 0 {name=MN2 l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.5p ad=8.5p ps=51.7u pd=51.7u}
+C {devices/lab_pin.sym} 960 270 1 0 {name=l25 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 920 300 0 0 {name=l26 sig_type=std_logic lab=SINK_GATE}
+C {devices/lab_pin.sym} 960 330 3 0 {name=l27 sig_type=std_logic lab=ns2}
+C {devices/lab_pin.sym} 960 300 2 0 {name=l28 sig_type=std_logic lab=VSS}
+T {1 uA unit, fingers of 10u, matched to the replica} 1000 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 300 0 0 {name=RN2 w=0.5u l=393.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1360 270 1 0 {name=l29 sig_type=std_logic lab=ns2}
+C {devices/lab_pin.sym} 1360 330 3 0 {name=l30 sig_type=std_logic lab=VSS}
+T {R1 unit, 0.2 V of degeneration} 1420 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 300 0 0 {name=MN3 l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.5p ad=8.5p ps=51.7u pd=51.7u}
+C {devices/lab_pin.sym} 1800 270 1 0 {name=l31 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1760 300 0 0 {name=l32 sig_type=std_logic lab=SINK_GATE}
+C {devices/lab_pin.sym} 1800 330 3 0 {name=l33 sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 1800 300 2 0 {name=l34 sig_type=std_logic lab=VSS}
+T {1 uA unit, fingers of 10u, matched to the replica} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 300 0 0 {name=RN3 w=0.5u l=393.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 270 1 0 {name=l35 sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 2200 330 3 0 {name=l36 sig_type=std_logic lab=VSS}
+T {R1 unit, 0.2 V of degeneration} 2260 340 0 0 0.2 0.2 {}
+T {switches and cascodes} 100 500 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MSP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l_MP1_d lab=SP}
-C {devices/lab_pin.sym} 80 0 2 0 {name=l_MP1_g lab=VBP}
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l_MP1_s lab=VDD}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l_MP1_b lab=VDD}
-T {L=10u  1 uA unit on VBP, matched to MP2} 40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 120 570 1 0 {name=l37 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l38 sig_type=std_logic lab=P_ONE}
+C {devices/lab_pin.sym} 120 630 3 0 {name=l39 sig_type=std_logic lab=XP1}
+C {devices/lab_pin.sym} 120 600 2 0 {name=l40 sig_type=std_logic lab=VDD}
+T {min L  switch, few mV drop} 160 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MCP1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=4.08p ps=25.02u pd=25.02u}
+C {devices/lab_pin.sym} 540 570 1 0 {name=l41 sig_type=std_logic lab=XP1}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l42 sig_type=std_logic lab=SOURCE_CASCODE}
+C {devices/lab_pin.sym} 540 630 3 0 {name=l43 sig_type=std_logic lab=VGN}
+C {devices/lab_pin.sym} 540 600 2 0 {name=l44 sig_type=std_logic lab=XP1}
+T {weak inversion  low Vdsat, small node C} 580 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 600 0 0 {name=MSP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 540 30 0 0 {name=l_MP2_d lab=SP}
-C {devices/lab_pin.sym} 500 0 2 0 {name=l_MP2_g lab=VBP}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l_MP2_s lab=VDD}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l_MP2_b lab=VDD}
-T {L=10u  1 uA unit on VBP, matched to MP3} 460 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 0 0 0 {name=MP3 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 960 570 1 0 {name=l45 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l46 sig_type=std_logic lab=P_ZERO}
+C {devices/lab_pin.sym} 960 630 3 0 {name=l47 sig_type=std_logic lab=XP2}
+C {devices/lab_pin.sym} 960 600 2 0 {name=l48 sig_type=std_logic lab=VDD}
+T {min L  switch, few mV drop} 1000 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 600 0 0 {name=MCP2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=4.08p ps=25.02u pd=25.02u}
+C {devices/lab_pin.sym} 1380 570 1 0 {name=l49 sig_type=std_logic lab=XP2}
+C {devices/lab_pin.sym} 1340 600 0 0 {name=l50 sig_type=std_logic lab=SOURCE_CASCODE}
+C {devices/lab_pin.sym} 1380 630 3 0 {name=l51 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 1380 600 2 0 {name=l52 sig_type=std_logic lab=XP2}
+T {weak inversion  low Vdsat, small node C} 1420 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 600 0 0 {name=MSP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 960 30 0 0 {name=l_MP3_d lab=SP}
-C {devices/lab_pin.sym} 920 0 2 0 {name=l_MP3_g lab=VBP}
-C {devices/lab_pin.sym} 960 -30 0 0 {name=l_MP3_s lab=VDD}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l_MP3_b lab=VDD}
-T {L=10u  1 uA unit on VBP, matched to MP1} 880 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=MN1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 1800 570 1 0 {name=l53 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 1760 600 0 0 {name=l54 sig_type=std_logic lab=P_DUMP}
+C {devices/lab_pin.sym} 1800 630 3 0 {name=l55 sig_type=std_logic lab=XP3}
+C {devices/lab_pin.sym} 1800 600 2 0 {name=l56 sig_type=std_logic lab=VDD}
+T {min L  switch, few mV drop} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=MCP3 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1380 -30 0 0 {name=l_MN1_d lab=SN}
-C {devices/lab_pin.sym} 1340 0 2 0 {name=l_MN1_g lab=VBN}
-C {devices/lab_pin.sym} 1380 30 0 0 {name=l_MN1_s lab=VSS}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l_MN1_b lab=VSS}
-T {L=20u  1 uA unit on VBN, matched to MN2} 1300 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 0 0 0 {name=MN2 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l_MN2_d lab=SN}
-C {devices/lab_pin.sym} 1760 0 2 0 {name=l_MN2_g lab=VBN}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l_MN2_s lab=VSS}
-C {devices/lab_pin.sym} 1800 0 0 0 {name=l_MN2_b lab=VSS}
-T {L=20u  1 uA unit on VBN, matched to MN3} 1720 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MN3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l_MN3_d lab=SN}
-C {devices/lab_pin.sym} 2180 0 2 0 {name=l_MN3_g lab=VBN}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l_MN3_s lab=VSS}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l_MN3_b lab=VSS}
-T {L=20u  1 uA unit on VBN, matched to MN1} 2140 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MSP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=4.08p ad=4.08p ps=25.02u pd=25.02u}
+C {devices/lab_pin.sym} 2220 570 1 0 {name=l57 sig_type=std_logic lab=XP3}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l58 sig_type=std_logic lab=SOURCE_CASCODE}
+C {devices/lab_pin.sym} 2220 630 3 0 {name=l59 sig_type=std_logic lab=VDUMP1}
+C {devices/lab_pin.sym} 2220 600 2 0 {name=l60 sig_type=std_logic lab=XP3}
+T {weak inversion  low Vdsat, small node C} 2260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MSN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 120 290 0 0 {name=l_MSP1_d lab=XP1}
-C {devices/lab_pin.sym} 80 260 2 0 {name=l_MSP1_g lab=P_ONE}
-C {devices/lab_pin.sym} 120 230 0 0 {name=l_MSP1_s lab=SP}
-C {devices/lab_pin.sym} 120 260 0 0 {name=l_MSP1_b lab=VDD}
-T {min L  switch, few mV drop} 40 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MCP1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 120 870 1 0 {name=l61 sig_type=std_logic lab=XN1}
+C {devices/lab_pin.sym} 80 900 0 0 {name=l62 sig_type=std_logic lab=N_ONE}
+C {devices/lab_pin.sym} 120 930 3 0 {name=l63 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 120 900 2 0 {name=l64 sig_type=std_logic lab=VSS}
+T {min L  switch, few mV drop} 160 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MCN1 l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 540 290 0 0 {name=l_MCP1_d lab=VGN}
-C {devices/lab_pin.sym} 500 260 2 0 {name=l_MCP1_g lab=VCP}
-C {devices/lab_pin.sym} 540 230 0 0 {name=l_MCP1_s lab=XP1}
-C {devices/lab_pin.sym} 540 260 0 0 {name=l_MCP1_b lab=XP1}
-T {weak inversion  low Vdsat, small node C} 460 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 260 0 0 {name=MSP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 960 290 0 0 {name=l_MSP2_d lab=XP2}
-C {devices/lab_pin.sym} 920 260 2 0 {name=l_MSP2_g lab=P_ZERO}
-C {devices/lab_pin.sym} 960 230 0 0 {name=l_MSP2_s lab=SP}
-C {devices/lab_pin.sym} 960 260 0 0 {name=l_MSP2_b lab=VDD}
-T {min L  switch, few mV drop} 880 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 260 0 0 {name=MCP2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 1380 290 0 0 {name=l_MCP2_d lab=VGP}
-C {devices/lab_pin.sym} 1340 260 2 0 {name=l_MCP2_g lab=VCP}
-C {devices/lab_pin.sym} 1380 230 0 0 {name=l_MCP2_s lab=XP2}
-C {devices/lab_pin.sym} 1380 260 0 0 {name=l_MCP2_b lab=XP2}
-T {weak inversion  low Vdsat, small node C} 1300 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 260 0 0 {name=MSP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.44p ad=5.44p ps=33.36u pd=33.36u}
+C {devices/lab_pin.sym} 540 870 1 0 {name=l65 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 500 900 0 0 {name=l66 sig_type=std_logic lab=SINK_CASCODE}
+C {devices/lab_pin.sym} 540 930 3 0 {name=l67 sig_type=std_logic lab=XN1}
+C {devices/lab_pin.sym} 540 900 2 0 {name=l68 sig_type=std_logic lab=VSS}
+T {weak inversion  low Vdsat, fingers of 8u} 580 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 900 0 0 {name=MSN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1800 290 0 0 {name=l_MSP3_d lab=XP3}
-C {devices/lab_pin.sym} 1760 260 2 0 {name=l_MSP3_g lab=P_DUMP}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l_MSP3_s lab=SP}
-C {devices/lab_pin.sym} 1800 260 0 0 {name=l_MSP3_b lab=VDD}
-T {min L  switch, few mV drop} 1720 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 260 0 0 {name=MCP3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 960 870 1 0 {name=l69 sig_type=std_logic lab=XN2}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l70 sig_type=std_logic lab=N_ZERO}
+C {devices/lab_pin.sym} 960 930 3 0 {name=l71 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 960 900 2 0 {name=l72 sig_type=std_logic lab=VSS}
+T {min L  switch, few mV drop} 1000 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 900 0 0 {name=MCN2 l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 2220 290 0 0 {name=l_MCP3_d lab=VDUMP1}
-C {devices/lab_pin.sym} 2180 260 2 0 {name=l_MCP3_g lab=VCP}
-C {devices/lab_pin.sym} 2220 230 0 0 {name=l_MCP3_s lab=XP3}
-C {devices/lab_pin.sym} 2220 260 0 0 {name=l_MCP3_b lab=XP3}
-T {weak inversion  low Vdsat, small node C} 2140 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=MSN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 120 490 0 0 {name=l_MSN1_d lab=XN1}
-C {devices/lab_pin.sym} 80 520 2 0 {name=l_MSN1_g lab=N_ONE}
-C {devices/lab_pin.sym} 120 550 0 0 {name=l_MSN1_s lab=SN}
-C {devices/lab_pin.sym} 120 520 0 0 {name=l_MSN1_b lab=VSS}
-T {min L  switch, few mV drop} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MCN1 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
-C {devices/lab_pin.sym} 540 490 0 0 {name=l_MCN1_d lab=VGP}
-C {devices/lab_pin.sym} 500 520 2 0 {name=l_MCN1_g lab=VCN}
-C {devices/lab_pin.sym} 540 550 0 0 {name=l_MCN1_s lab=XN1}
-C {devices/lab_pin.sym} 540 520 0 0 {name=l_MCN1_b lab=VSS}
-T {weak inversion  low Vdsat, small node C} 460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 520 0 0 {name=MSN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 960 490 0 0 {name=l_MSN2_d lab=XN2}
-C {devices/lab_pin.sym} 920 520 2 0 {name=l_MSN2_g lab=N_ZERO}
-C {devices/lab_pin.sym} 960 550 0 0 {name=l_MSN2_s lab=SN}
-C {devices/lab_pin.sym} 960 520 0 0 {name=l_MSN2_b lab=VSS}
-T {min L  switch, few mV drop} 880 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=MCN2 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
-C {devices/lab_pin.sym} 1380 490 0 0 {name=l_MCN2_d lab=VGN}
-C {devices/lab_pin.sym} 1340 520 2 0 {name=l_MCN2_g lab=VCN}
-C {devices/lab_pin.sym} 1380 550 0 0 {name=l_MCN2_s lab=XN2}
-C {devices/lab_pin.sym} 1380 520 0 0 {name=l_MCN2_b lab=VSS}
-T {weak inversion  low Vdsat, small node C} 1300 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 520 0 0 {name=MSN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1800 490 0 0 {name=l_MSN3_d lab=XN3}
-C {devices/lab_pin.sym} 1760 520 2 0 {name=l_MSN3_g lab=N_DUMP}
-C {devices/lab_pin.sym} 1800 550 0 0 {name=l_MSN3_s lab=SN}
-C {devices/lab_pin.sym} 1800 520 0 0 {name=l_MSN3_b lab=VSS}
-T {min L  switch, few mV drop} 1720 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 520 0 0 {name=MCN3 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
-C {devices/lab_pin.sym} 2220 490 0 0 {name=l_MCN3_d lab=VDUMP1}
-C {devices/lab_pin.sym} 2180 520 2 0 {name=l_MCN3_g lab=VCN}
-C {devices/lab_pin.sym} 2220 550 0 0 {name=l_MCN3_s lab=XN3}
-C {devices/lab_pin.sym} 2220 520 0 0 {name=l_MCN3_b lab=VSS}
-T {weak inversion  low Vdsat, small node C} 2140 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 780 0 0 {name=MBP2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 120 810 0 0 {name=l_MBP2_d lab=VCN}
-C {devices/lab_pin.sym} 80 780 2 0 {name=l_MBP2_g lab=VBP}
-C {devices/lab_pin.sym} 120 750 0 0 {name=l_MBP2_s lab=VDD}
-C {devices/lab_pin.sym} 120 780 0 0 {name=l_MBP2_b lab=VDD}
-T {0.5 uA slave on VBP} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MBR2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.44p ad=5.44p ps=33.36u pd=33.36u}
+C {devices/lab_pin.sym} 1380 870 1 0 {name=l73 sig_type=std_logic lab=VGN}
+C {devices/lab_pin.sym} 1340 900 0 0 {name=l74 sig_type=std_logic lab=SINK_CASCODE}
+C {devices/lab_pin.sym} 1380 930 3 0 {name=l75 sig_type=std_logic lab=XN2}
+C {devices/lab_pin.sym} 1380 900 2 0 {name=l76 sig_type=std_logic lab=VSS}
+T {weak inversion  low Vdsat, fingers of 8u} 1420 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 900 0 0 {name=MSN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 540 750 0 0 {name=l_MBR2_d lab=VCN}
-C {devices/lab_pin.sym} 500 780 2 0 {name=l_MBR2_g lab=VCN}
-C {devices/lab_pin.sym} 540 810 0 0 {name=l_MBR2_s lab=MN_REF}
-C {devices/lab_pin.sym} 540 780 0 0 {name=l_MBR2_b lab=VSS}
-T {N cascode replica with its body bias, sets VCN} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 780 0 0 {name=MBD3 l=14u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 1800 870 1 0 {name=l77 sig_type=std_logic lab=XN3}
+C {devices/lab_pin.sym} 1760 900 0 0 {name=l78 sig_type=std_logic lab=N_DUMP}
+C {devices/lab_pin.sym} 1800 930 3 0 {name=l79 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1800 900 2 0 {name=l80 sig_type=std_logic lab=VSS}
+T {min L  switch, few mV drop} 1840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 900 0 0 {name=MCN3 l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 960 750 0 0 {name=l_MBD3_d lab=MN_REF}
-C {devices/lab_pin.sym} 920 780 2 0 {name=l_MBD3_g lab=MN_REF}
-C {devices/lab_pin.sym} 960 810 0 0 {name=l_MBD3_s lab=VSS}
-C {devices/lab_pin.sym} 960 780 0 0 {name=l_MBD3_b lab=VSS}
-T {holds MN_REF at the N switch node level} 880 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 780 0 0 {name=MBN1 l=14u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1380 750 0 0 {name=l_MBN1_d lab=VCP}
-C {devices/lab_pin.sym} 1340 780 2 0 {name=l_MBN1_g lab=MN_REF}
-C {devices/lab_pin.sym} 1380 810 0 0 {name=l_MBN1_s lab=VSS}
-C {devices/lab_pin.sym} 1380 780 0 0 {name=l_MBN1_b lab=VSS}
-T {copy of MBD3, low Vdsat under VCP} 1300 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 780 0 0 {name=MBP1 l=9.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1800 810 0 0 {name=l_MBP1_d lab=VCP}
-C {devices/lab_pin.sym} 1760 780 2 0 {name=l_MBP1_g lab=VCP}
-C {devices/lab_pin.sym} 1800 750 0 0 {name=l_MBP1_s lab=VDD}
-C {devices/lab_pin.sym} 1800 780 0 0 {name=l_MBP1_b lab=VDD}
-T {Vov tracks the source, Vth tracks the cascode} 1720 840 0 0 0.2 0.2 {}
+as=5.44p ad=5.44p ps=33.36u pd=33.36u}
+C {devices/lab_pin.sym} 2220 870 1 0 {name=l81 sig_type=std_logic lab=VDUMP1}
+C {devices/lab_pin.sym} 2180 900 0 0 {name=l82 sig_type=std_logic lab=SINK_CASCODE}
+C {devices/lab_pin.sym} 2220 930 3 0 {name=l83 sig_type=std_logic lab=XN3}
+C {devices/lab_pin.sym} 2220 900 2 0 {name=l84 sig_type=std_logic lab=VSS}
+T {weak inversion  low Vdsat, fingers of 8u} 2260 940 0 0 0.2 0.2 {}
