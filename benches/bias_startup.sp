@@ -2,16 +2,18 @@ harquen_bias start-up from a supply ramp
 V1 vdd 0 pwl(0 0 10u {vdd})
 V2 vref_src 0 pwl(0 0 10u 0.6)
 R2 vref_src vref 1k
-x1 vref vbp vbn vdump1 vdd 0 harquen_bias
+x1 vref vbp vbn vdump1 source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_bias
 
-* DAC1 P source, N sink and their dump cascodes
-XM1 dac_source vbp vdd vdd sg13_lv_pmos w=6u l=10u ng=3 m=1 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XM2 vdump1 dac_pgate dac_source vdd sg13_lv_pmos w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM3 vdump1 dac_ngate dac_sink 0 sg13_lv_nmos w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM4 dac_sink vbn 0 0 sg13_lv_nmos w=3u l=20u ng=3 m=1 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-VP vdd dac_pgate 0.79
-VN dac_ngate 0 0.75
+* DAC1 in the dump state with its outputs parked on VREF through 1 kOhm, drives from the ramping supply
+Rpark_p vref vgp 1k
+Rpark_n vref vgn 1k
+Rdrive_high vdd drive_high 1k
+Rdrive_low 0 drive_low 1k
+xdac1 vgp vgn vdump1 drive_low drive_high drive_high drive_high drive_low drive_low
++ source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 Cwire vdump1 0 50f
+Csource_gate source_gate 0 15f
+Csink_gate sink_gate 0 15f
 
 .control
 set num_threads=1

@@ -569,14 +569,14 @@ C {devices/lab_pin.sym} 80 5400 0 0 {name=l272 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 5430 3 0 {name=l273 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 120 5400 2 0 {name=l274 sig_type=std_logic lab=VDD}
 T {L=100u weak pull-up} 160 5440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5400 0 0 {name=MS2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5400 0 0 {name=MS2 l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {devices/lab_pin.sym} 540 5370 1 0 {name=l275 sig_type=std_logic lab=start}
-C {devices/lab_pin.sym} 500 5400 0 0 {name=l276 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 500 5400 0 0 {name=l276 sig_type=std_logic lab=rref}
 C {devices/lab_pin.sym} 540 5430 3 0 {name=l277 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 5400 2 0 {name=l278 sig_type=std_logic lab=VSS}
-T {holds start low once VBN is up} 580 5440 0 0 0.2 0.2 {}
+T {releases the kick once the master carries about half its current} 580 5440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 5400 0 0 {name=MS3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -585,68 +585,76 @@ C {devices/lab_pin.sym} 920 5400 0 0 {name=l280 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 960 5430 3 0 {name=l281 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 5400 2 0 {name=l282 sig_type=std_logic lab=VSS}
 T {weak kick, pulls SOURCE_GATE down} 1000 5440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5400 0 0 {name=MS4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1380 5370 1 0 {name=l283 sig_type=std_logic lab=vfold}
+C {devices/lab_pin.sym} 1340 5400 0 0 {name=l284 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 1380 5430 3 0 {name=l285 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 5400 2 0 {name=l286 sig_type=std_logic lab=VSS}
+T {opens the folding sources while starting} 1420 5440 0 0 0.2 0.2 {}
 T {VDUMP1 buffer, two-stage follower} 100 5600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 5700 0 0 {name=MN11 l=4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.06p ad=3.06p ps=19.02u pd=19.02u}
-C {devices/lab_pin.sym} 120 5670 1 0 {name=l283 sig_type=std_logic lab=buf_o}
-C {devices/lab_pin.sym} 80 5700 0 0 {name=l284 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 120 5730 3 0 {name=l285 sig_type=std_logic lab=buf_t}
-C {devices/lab_pin.sym} 120 5700 2 0 {name=l286 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 5670 1 0 {name=l287 sig_type=std_logic lab=buf_o}
+C {devices/lab_pin.sym} 80 5700 0 0 {name=l288 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 120 5730 3 0 {name=l289 sig_type=std_logic lab=buf_t}
+C {devices/lab_pin.sym} 120 5700 2 0 {name=l290 sig_type=std_logic lab=VSS}
 T {pair, 48 um2 for offset} 160 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 5700 0 0 {name=MN12 l=4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.06p ad=3.06p ps=19.02u pd=19.02u}
-C {devices/lab_pin.sym} 540 5670 1 0 {name=l287 sig_type=std_logic lab=buf_m}
-C {devices/lab_pin.sym} 500 5700 0 0 {name=l288 sig_type=std_logic lab=VDUMP1}
-C {devices/lab_pin.sym} 540 5730 3 0 {name=l289 sig_type=std_logic lab=buf_t}
-C {devices/lab_pin.sym} 540 5700 2 0 {name=l290 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 5670 1 0 {name=l291 sig_type=std_logic lab=buf_m}
+C {devices/lab_pin.sym} 500 5700 0 0 {name=l292 sig_type=std_logic lab=VDUMP1}
+C {devices/lab_pin.sym} 540 5730 3 0 {name=l293 sig_type=std_logic lab=buf_t}
+C {devices/lab_pin.sym} 540 5700 2 0 {name=l294 sig_type=std_logic lab=VSS}
 T {pair, matched to MN11} 580 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 5700 0 0 {name=MP10 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 960 5670 1 0 {name=l291 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 5700 0 0 {name=l292 sig_type=std_logic lab=buf_m}
-C {devices/lab_pin.sym} 960 5730 3 0 {name=l293 sig_type=std_logic lab=buf_m}
-C {devices/lab_pin.sym} 960 5700 2 0 {name=l294 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 960 5670 1 0 {name=l295 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 5700 0 0 {name=l296 sig_type=std_logic lab=buf_m}
+C {devices/lab_pin.sym} 960 5730 3 0 {name=l297 sig_type=std_logic lab=buf_m}
+C {devices/lab_pin.sym} 960 5700 2 0 {name=l298 sig_type=std_logic lab=VDD}
 T {L=1u  mirror pole above the crossing} 1000 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 5700 0 0 {name=MP11 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 1380 5670 1 0 {name=l295 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1340 5700 0 0 {name=l296 sig_type=std_logic lab=buf_m}
-C {devices/lab_pin.sym} 1380 5730 3 0 {name=l297 sig_type=std_logic lab=buf_o}
-C {devices/lab_pin.sym} 1380 5700 2 0 {name=l298 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 5670 1 0 {name=l299 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 5700 0 0 {name=l300 sig_type=std_logic lab=buf_m}
+C {devices/lab_pin.sym} 1380 5730 3 0 {name=l301 sig_type=std_logic lab=buf_o}
+C {devices/lab_pin.sym} 1380 5700 2 0 {name=l302 sig_type=std_logic lab=VDD}
 T {matched to MP10, Vds equal} 1420 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 5700 0 0 {name=MN13 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1800 5670 1 0 {name=l299 sig_type=std_logic lab=buf_t}
-C {devices/lab_pin.sym} 1760 5700 0 0 {name=l300 sig_type=std_logic lab=vbnc_m}
-C {devices/lab_pin.sym} 1800 5730 3 0 {name=l301 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 5700 2 0 {name=l302 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 5670 1 0 {name=l303 sig_type=std_logic lab=buf_t}
+C {devices/lab_pin.sym} 1760 5700 0 0 {name=l304 sig_type=std_logic lab=vbnc_m}
+C {devices/lab_pin.sym} 1800 5730 3 0 {name=l305 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 5700 2 0 {name=l306 sig_type=std_logic lab=VSS}
 T {0.54 uA tail, low Vdsat line} 1840 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 5700 0 0 {name=MP12 l=1u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=50.04u pd=50.04u}
-C {devices/lab_pin.sym} 2220 5670 1 0 {name=l303 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2180 5700 0 0 {name=l304 sig_type=std_logic lab=buf_o}
-C {devices/lab_pin.sym} 2220 5730 3 0 {name=l305 sig_type=std_logic lab=VDUMP1}
-C {devices/lab_pin.sym} 2220 5700 2 0 {name=l306 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 5670 1 0 {name=l307 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 5700 0 0 {name=l308 sig_type=std_logic lab=buf_o}
+C {devices/lab_pin.sym} 2220 5730 3 0 {name=l309 sig_type=std_logic lab=VDUMP1}
+C {devices/lab_pin.sym} 2220 5700 2 0 {name=l310 sig_type=std_logic lab=VDD}
 T {output, fingers of MP10 at its density} 2260 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 6000 0 0 {name=MN15 l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {devices/lab_pin.sym} 120 5970 1 0 {name=l307 sig_type=std_logic lab=VDUMP1}
-C {devices/lab_pin.sym} 80 6000 0 0 {name=l308 sig_type=std_logic lab=vbnc_m}
-C {devices/lab_pin.sym} 120 6030 3 0 {name=l309 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 6000 2 0 {name=l310 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 5970 1 0 {name=l311 sig_type=std_logic lab=VDUMP1}
+C {devices/lab_pin.sym} 80 6000 0 0 {name=l312 sig_type=std_logic lab=vbnc_m}
+C {devices/lab_pin.sym} 120 6030 3 0 {name=l313 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 6000 2 0 {name=l314 sig_type=std_logic lab=VSS}
 T {1.2 uA sink, sets MP12 density} 160 6040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 6000 0 0 {name=R2 w=0.5u l=120u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 520 5970 1 0 {name=l311 sig_type=std_logic lab=buf_o}
-C {devices/lab_pin.sym} 520 6030 3 0 {name=l312 sig_type=std_logic lab=buf_z}
+C {devices/lab_pin.sym} 520 5970 1 0 {name=l315 sig_type=std_logic lab=buf_o}
+C {devices/lab_pin.sym} 520 6030 3 0 {name=l316 sig_type=std_logic lab=buf_z}
 T {60k nulling resistor, zero above the crossing} 580 6040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 6000 0 0 {name=C2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 5970 1 0 {name=l313 sig_type=std_logic lab=buf_z}
-C {devices/lab_pin.sym} 940 6030 3 0 {name=l314 sig_type=std_logic lab=VDUMP1}
+C {devices/lab_pin.sym} 940 5970 1 0 {name=l317 sig_type=std_logic lab=buf_z}
+C {devices/lab_pin.sym} 940 6030 3 0 {name=l318 sig_type=std_logic lab=VDUMP1}
 T {Miller cap, 0.3 pF} 1000 6040 0 0 0.2 0.2 {}
