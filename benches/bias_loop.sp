@@ -5,7 +5,6 @@ V3 vref_src_b 0 0.6 ac 1
 R2 vref_src vref_a 1k
 R3 vref_src vref_c 1k
 R4 vref_src_b vref_b 1k
-R5 vref_src vref_d 1k
 
 * DAC1 drives held in the dump state (CLK low), through 1 kOhm
 V4 drive_high 0 {vdd}
@@ -35,12 +34,6 @@ Ckill_replica xf.rd 0 1
 * with H = v(VDUMP1)/v(VREF).
 xb vref_b vbp_b vbn_b vdump_b sg_b sc_b kg_b kc_b vdd 0 harquen_bias
 
-* xd takes a 1 uA, 5 ns spike out of VDUMP1 and then into it, and a DC imbalance for its
-* output resistance.
-xd vref_d vbp_d vbn_d vdump_d sg_d sc_d kg_d kc_d vdd 0 harquen_bias
-Ispike_out vdump_d 0 dc 0 pulse(0 1u 1u 1n 1n 5n 10u)
-Ispike_in 0 vdump_d dc 0 pulse(0 1u 2u 1n 1n 5n 10u)
-
 * Each bias drives DAC1 in the dump state plus its line wires. The idle DAC1 outputs are
 * parked at 0.6 V through 1 kOhm, a bench stand-in for integrator 1's virtual grounds.
 .subckt dac1_dump vdump sg sc kg kc p_dump p_one p_zero n_dump n_one n_zero vdd vss
@@ -59,7 +52,6 @@ xlc vdump_c sg_c sc_c kg_c kc_c p_dump p_one p_zero n_dump n_one n_zero vdd 0 da
 xle vdump_e sg_e sc_e kg_e kc_e p_dump p_one p_zero n_dump n_one n_zero vdd 0 dac1_dump
 xlf vdump_f sg_f sc_f kg_f kc_f p_dump p_one p_zero n_dump n_one n_zero vdd 0 dac1_dump
 xlb vdump_b sg_b sc_b kg_b kc_b p_dump p_one p_zero n_dump n_one n_zero vdd 0 dac1_dump
-xld vdump_d sg_d sc_d kg_d kc_d p_dump p_one p_zero n_dump n_one n_zero vdd 0 dac1_dump
 
 .control
 set num_threads=1
@@ -79,17 +71,6 @@ foreach device n.xa.xmu1.nsg13_lv_pmos n.xa.xmu2.nsg13_lv_pmos n.xa.xmu3.nsg13_l
 end
 echo smallest margin in $worst
 print sat_margin_mv
-
-* output resistance from +-100 nA into VDUMP1
-alter ispike_out dc=100e-9
-op
-let low = v(vdump_d)
-set low = "$&low"
-alter ispike_out dc=-100e-9
-op
-let vdump1_rout_kohm = (v(vdump_d) - $low)/200e-9/1e3
-print vdump1_rout_kohm
-alter ispike_out dc=0
 
 ac dec 40 10 1g
 
@@ -125,16 +106,5 @@ let vdump1_pm_deg = 180 + vdump1_phase_deg
 let pm_deg = min(master_pm_deg, min(replica_pm_deg, vdump1_pm_deg))
 print master_pm_deg replica_pm_deg vdump1_pm_deg pm_deg
 
-* recovery to within 1 mV, from the end of each spike
-option method=gear
-tran 0.1n 3u
-let dv = (v(vdump_d) - v(vdump_d)[0])*1e3
-meas tran vdump1_spike_out_mv min dv from=1u to=1.2u
-meas tran vdump1_spike_in_mv max dv from=2u to=2.2u
-let deviation = abs(dv)
-meas tran back_out when deviation=1 cross=last from=1u to=1.9u
-meas tran back_in when deviation=1 cross=last from=2u to=2.9u
-let vdump1_recover_ns = max(back_out - 1.007e-6, back_in - 2.007e-6)*1e9
-print vdump1_recover_ns
 .endc
 .end

@@ -78,6 +78,33 @@ Tap moved by the replica's current (scratch decks, proposed chain)
 Master loop at 41° with the full-current pair (scratch decks, proposed chain)
    The source units' gates give SOURCE_GATE about 40 pF, which was not enough against a 29 µS pair and the poles near 1 MHz at ``rref`` and at the master's source nodes. A Miller capacitor to ``rref`` and a capacitor across the R_ref strings lowered the margin further. The pair runs at half current with 5 pF on SOURCE_GATE, which gives 64° or more in the scratch AC decks.
 
+Master loop at 58° on the built cell
+   With the folded cascode's own poles the built master loop had 57.8° at tt with 5 pF on SOURCE_GATE. 10 pF gives 58.7° or more at the three corners (``bias_loop``).
+
+Device points taken from single-finger devices (review of the proposed chain)
+   The proposed sizes came from devices of 64, 80 and 40 µm in one finger, but the kit's lv model allows at most 10 µm per finger, and a fingered 64u/10u unit needs about 0.12 V less source-gate voltage at 1 µA. SOURCE_GATE is really 0.41 V (ss_cold) to 0.80 V (ff_hot), so with two R1 units under each folding source the folded cascode's output branch was about 38 mV short at ff_hot. Every device of the built chain is fingered, each folding source has one R1 (0.15 V), and the folding-cascode gate comes from a diode copy under an R1 string.
+
+DAC1 source units out of saturation at ss_cold with a plain cascode-gate string
+   A diode copy of the DAC1 cascode under 5.5 R1 units at 0.25 µA put the unit drains 0.33 V under VDD, which left the units 16 mV out at ss_cold and only 2 mV in at ff_hot. The diode was made dense (0.35u/0.5u), so that its extra source-gate voltage grows with temperature as the units' Vdsat does, and the string went to 6.5 units. The smallest DAC1 margin is now 16 mV at ss_cold (``dac1_saturation``).
+
+Folding cascode 28 to 32 mV out at ff_hot
+   Seven R1 units above the folding-cascode gate diode put the folding nodes 0.43 V under VDD at ff_hot, too low above SOURCE_GATE at 0.80 V. Six units raised them by about 60 mV and left the folding sources 34 mV in at ss_cold.
+
+VBP slave cascode in triode at ss_cold
+   A cascode on ``vbnc`` under the VBP diode had 90 mV too little room, because VBP is 0.37 V at ss_cold. The slave feeds the diode directly.
+
+N master and its cascode out of saturation at ff_hot
+   The landed ``vbnc`` diode (4.5u/1u) left the N master 24 mV out at ff_hot, and a narrower N cascode took the room from the cascode instead. A denser ``vbnc`` diode (1.8u/1u) gives both at least 16 mV at the three corners.
+
+Replica loop at 38° of phase margin
+   The Miller capacitor from SINK_GATE to the replica's drain made a right-half-plane zero near the replica's degenerated transconductance over the capacitance. One R1 unit in series with the capacitor and a halved amplifier tail gave 85° or more.
+
+Replica amplifier's mirror diode under its Vdsat at ff_hot
+   At 0.05 µA a 2u/10u NMOS diode has a Vgs below its Vdsat. A 0.5u/10u diode clears it.
+
+No start-up within 40 µs
+   The kick on SOURCE_GATE was released by VBN at about a quarter of the final current, and the folding-source gate line, which carries three unit gates and is pulled down only by its 0.75 µA sink, stayed high, so the amplifier had no folding current and SOURCE_GATE hardly moved. The master's error was still 61% at 39.5 µs at tt. The kick is now released by ``rref`` at about half the master current, and a second kick pulls the folding-source gate down while starting. ``bias_startup`` settles in 4.0 to 6.8 µs.
+
 Integrators, second cut
 -----------------------
 
@@ -123,7 +150,7 @@ DAC pulses smeared by the integrators
 Noise row
 ---------
 
-The noise row (at most 30 µVrms in band, input-referred, schematic at every corner) is not met. Each attempt is recorded here with its figure.
+The noise row (at most 30 µVrms in band, input-referred, schematic at every corner) was missed by the first two attempts and is met by the third. Each attempt is recorded here with its figure.
 
 Starting point: 88 µVrms at tt (``noise`` bench, schematic)
    Flicker noise of the small current sources in the bias dominated: the pass device (57 µV before the duty weight), the bias OTA's mirror loads (52 µV each), the N-side slave (48 µV) and the N master (28 µV), then the DAC1 sources (24 µV each for P, 14 µV for N). R_ref's share was 6.3 µV, its hand value. Noise of the master chain reaches both the DAC's source and its sink and adds in amplitude.
@@ -133,6 +160,9 @@ Attempt 1: every master-chain and DAC device at four times its width and length 
 
 Attempt 2: more current in the master chain and the bias OTA (30.28 µVrms at tt, the best figure so far)
    The master went from 6 to 8 µA and the N side from 2 to 4 µA, the master and N-side cascodes were removed (they had put the master in triode and caused attempt 1's loop-gain loss), and the bias OTA got a 2 µA tail with a 6u/40u pair and 8u/40u loads. The largest terms were then the master (20.1 µV before the duty weight), the N-side slave (14.0 µV) and the DAC1 source units (9.5 µV each). The figure missed by 0.28 µV at tt, the noise bench gave none at ss_cold and ff_hot, the bias OTA's pair left saturation at ss_cold because VBP falls to 0.355 V there, and about 5.8 µA was added. The cut was not kept, and the verified one stands at 88.3 µVrms (tt), 85.2 (ss_cold) and 94.8 (ff_hot), schematic. A third attempt needs a bias amplifier with room at ss_cold (a level shift at its output, for example) together with attempt 2's currents.
+
+Attempt 3: degenerated DAC1 units and a low-noise reference chain (19.92 µVrms at tt, 18.74 at ss_cold, 21.32 at ff_hot, met)
+   Every device that sets a DAC1 current works over an R1 unit at 0.2 V, the master loop is a folded cascode with an 80u/10u pair that drives the source units' gate line directly, and the sink units copy a replica whose source sits on R_ref's tap at VREF/3, so the source and the sink share only the bias amplifier. A second bias cell feeds OTA1 and INT2 on the bench and adds less than 0.01 µV. The largest terms at ff_hot are R1 at the input (6.6 µV each), OTA1's second-stage loads (5.3 µV each), the sink replica (4.5 µV counted), the bias amplifier pair (4.3 and 4.2 µV) and each DAC1 unit's R1 (3.7 µV). The figure meets the specification's 30 µVrms at every corner and the 25 µVrms aimed at for ff_hot (``noise`` bench, schematic).
 
 Benches
 -------
