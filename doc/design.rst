@@ -32,7 +32,7 @@ Blocks
    * - cell
      - what it is
    * - ``harquen_bias``
-     - A bias OTA drives a PMOS pass device whose cascoded drain holds R_ref (two R1 units in parallel) at VREF, so the master carries 6 µA. VBP is the pass device's gate. A PMOS slave feeds the diode-connected NMOS master, whose gate is VBN. A start-up kick pulls VBP and the cascode gate down until the N side conducts. A two-stage Miller follower holds VDUMP1 at VREF.
+     - A folded-cascode amplifier holds R_ref at VREF through six degenerated PMOS source units, whose gate line SOURCE_GATE also drives the DAC1 source units. A sink replica on R_ref's tap, held at the R_ref strings' midpoint by a small amplifier, sets SINK_GATE for the DAC1 sink units. VBN, VBP, both DAC1 cascode gates, a start-up kick and a two-stage Miller follower that holds VDUMP1 at VREF complete it.
    * - ``harquen_ota``
      - Two-stage Miller fully differential OTA for integrator 1, about 18 µA. NMOS input pair W=40u L=4u on a 4 µA tail, PMOS second stage at about 6 µA per side, 0.5 pF Miller capacitors with nulling resistors (17 MHz unity-gain crossing at tt), and resistive CMFB through 1.5 MΩ sense resistors bypassed by 0.22 pF.
    * - ``harquen_int2``
@@ -40,7 +40,7 @@ Blocks
    * - ``harquen_quantizer``
      - StrongARM latch with a 3u/2u input pair, two inverters per side and a NAND SR latch. It evaluates while CKQ is high.
    * - ``harquen_dac1``
-     - PMOS source and NMOS sink of 3 µA, each of three separate unit devices, each with three branches of a switch below a cascode, to VGP, VGN and VDUMP1.
+     - PMOS source and NMOS sink of 3 µA, each of three separate units above their own R1 unit, on the bias cell's gate and cascode lines, with three branches of a switch below a cascode, to VGP, VGN and VDUMP1.
    * - ``harquen_dac2``
      - The same structure at 0.43 µA with minimum-size switches and cascodes. Its PMOS source pushes into INT2's NMOS cascode sources and its NMOS sink pulls from INT2's PMOS cascode sources, and each dumps into a replica node of its own.
    * - ``harquen_dacdrv``
@@ -48,43 +48,47 @@ Blocks
 
 The DAC switches sit below a cascode in every branch, so the node between source and switch is pinned by the cascode gate whatever the destination does. This is what keeps the pulse charge after a 1 and after a 0 within 0.03% on the ``dac_isi`` bench (schematic, all three corners).
 
-Bias and DAC1 reference chain (proposed)
-----------------------------------------
+Bias and DAC1 reference chain
+-----------------------------
 
-This is the chain proposed to replace the landed bias cell and DAC1 sources. It is not built yet. Its figures come from scratch ngspice decks that are not committed. Some hold single kit devices at their planned bias, and one holds the chain with every transistor and rppd real and the two amplifiers replaced by ideal noiseless ones, whose own noise is then added from their devices. The figures taken from the landed circuit are from the ``noise`` bench (schematic) and are marked so.
+Because I_D1·R1 = VREF, a relative noise δ of the DAC1 source current or of the sink current reaches the input as 0.6 V·δ, and one that both share as 1.2 V·δ. So every device that sets a DAC1 current works with 0.2 V of rppd degeneration, the source and the sink share as little as possible, and the one amplifier that both share is sized like OTA1's input stage. A degenerated device's white noise is that of its resistor, 4kT/(I·V_R), and its flicker falls by about (1 + gm·R_s). Every resistor of the chain is R1's own unit (rppd, w = 0.5 µm, l = 393.5 µm, 200 kΩ) or a string of them, so every current is VREF over a number of R1 units and the DAC gain tracks R1 at every corner. Every device wider than 10 µm is drawn with fingers of 10 µm or less.
 
-Because I_D1·R1 = VREF, a relative noise δ of the DAC1 source current or of the sink current reaches the input as 0.6 V·δ, and one that both share as 1.2 V·δ. So every device that sets a DAC1 current works with 0.2 V of rppd degeneration, the source and the sink share as little as possible, and the one amplifier that both share is sized like OTA1's input stage. A degenerated device's white noise is that of its resistor, 4kT/(I·V_R), and its flicker falls by about (1 + gm·R_s). All resistors below are R1's own unit (rppd, w = 0.5 µm, l = 393.5 µm, 200 kΩ), so every current is VREF over a number of R1 units and the DAC gain tracks R1 at every corner.
+Figures in this section are from the schematic, on the bench named with each. The noise bench holds two bias cells, one feeding DAC1 alone and one feeding OTA1 and INT2, so that each cell's noise is weighted by where it goes.
 
 Source side
 ~~~~~~~~~~~
 
-The master is six copies of the DAC1 source unit, a PMOS of 64u/10u above one R1 unit, on the line SOURCE_GATE. Their drains meet under one cascode on SOURCE_CASCODE, the DAC's own P cascode gate, so master and units work at the same Vds. The cascode feeds ``rref``, which R_ref ties to VSS. R_ref is six strings of two R1 units from ``rref`` down to a node we call the tap, and seven R1 units in parallel from the tap to VSS.
+A DAC1 source unit is a PMOS of 64u/10u (eight fingers of 8 µm) above one R1 unit, on the line SOURCE_GATE. The master is six such units whose drains meet under one cascode on SOURCE_CASCODE, the DAC's own P cascode gate, and feed ``rref``, which R_ref ties to VSS. R_ref is six strings of two R1 units from ``rref`` to the tap (their midpoint is ``mid``), and seven R1 units in parallel from the tap to VSS.
 
-The bias amplifier holds ``rref`` at VREF. It is a folded cascode with an NMOS pair of 80u/10u at 0.5 µA a side, PMOS folding sources that are source units over two R1 units, PMOS folding cascodes and an NMOS mirror of 2u/10u over one R1 unit. Its output is SOURCE_GATE itself. A plain five-transistor amplifier does not fit at ss_cold, because its PMOS diode sits at about 0.50 V while the pair's sources sit at 0.43 V. A level shifter after it would not help, since the problem is inside the amplifier. The folded output can go down to about 0.25 V, so it drives the line directly. The loop corrects the master's own noise, so SOURCE_GATE carries the master's relative noise to every source unit one for one, plus the amplifier's input noise and the current noise of R_ref.
+The bias amplifier holds ``rref`` at VREF and drives SOURCE_GATE directly. It is a folded cascode: an NMOS pair of 80u/10u (eight fingers) at 0.5 µA a side on a 1 µA tail from ``vbnc_m``, PMOS folding sources of the unit geometry above one R1 each (0.15 V at 0.75 µA), PMOS folding cascodes of 16u/2u, and an NMOS mirror of 2u/10u above one R1 each. The folding-source gate comes from a diode-connected copy of a folding source with its own R1, fed 0.75 µA from VBN. The folding-cascode gate comes from a diode copy of a folding cascode at its current density, below a string of six R1 units carrying 0.25 µA from VBN, so the folding nodes sit about 0.3 V under VDD at every corner. SOURCE_GATE carries the gates of eleven units and 10 pF of cmim to VDD, which set the master loop's dominant pole.
+
+The loop corrects the master's own noise, so SOURCE_GATE carries the master's relative noise to every source unit one for one, plus the amplifier's input noise and the current noise of R_ref.
 
 Sink side
 ~~~~~~~~~
 
-The tap carries the master's 6 µA and the 1 µA of the sink replica, seven unit currents through seven R1 units in parallel, so it sits at exactly 1 µA·R1 = VREF/3 = 0.2 V and ``rref`` sees 100 kΩ. The sink replica is a DAC1 sink unit's NMOS (40u/10u) with no resistor and its source on the tap. The gate of the replica is SINK_GATE. A DAC1 sink unit is the same NMOS above one R1 unit, so its source follows the replica's source to 0.2 V and it carries 0.2 V/R1 = 1 µA, with no amplifier on the 0.2 V signal.
+The tap carries the master's 6 µA and the 1 µA of the sink replica, seven unit currents through seven R1 units in parallel, so it sits at 1 µA·R1 = VREF/3 = 0.2 V. The sink replica is a DAC1 sink unit's NMOS (40u/10u, four fingers) with no resistor and its source on the tap, and its gate is SINK_GATE. A DAC1 sink unit is the same NMOS above one R1 unit, so its source follows the replica's to 0.2 V and it carries 0.2 V/R1 = 1 µA.
 
-The replica's current comes from one more source unit on SOURCE_GATE (the feed). Noise of the feed current moves the sink current by only about a quarter of its relative value, because it enters through the replica's Vgs and through the tap's 20 kΩ against the 0.2 V of degeneration. An undegenerated weak-inversion NMOS cannot be a plain diode here, since at ff_hot its Vgs is 0.08 V against a Vdsat of 0.136 V. A small PMOS-input amplifier (16u/4u pair at 0.1 µA a side, bulks on their sources) therefore drives SINK_GATE so that the replica's drain sits at 0.4 V, the midpoint of the R_ref strings. The replica then works at Vds = 0.2 V, which is where SINK_CASCODE puts the sink units. This amplifier's noise only moves the replica's Vds, so it reaches the input attenuated to 0.05 of itself (chain deck).
+The replica's current comes from a source unit on SOURCE_GATE (the feed) under a cascode on SOURCE_CASCODE, so that the feed works at the master's Vds. A small PMOS-input amplifier (16u/4u pair, bulks on their sources, 0.1 µA tail from VBP) drives SINK_GATE so that the replica's drain sits at ``mid`` (0.4 V), where SINK_CASCODE puts the sink units' drains. The replica loop is compensated by a Miller capacitor of 3 pF from SINK_GATE to the replica's drain, in series with one R1 unit that moves the capacitor's zero into the left half-plane.
 
 Lines for the other blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-VBP and VBN keep their densities. VBN comes from the landed N master cut to one finger of 1u/20u at 1 µA, the same density, below its cascode on ``vbnc`` and fed by one source unit on SOURCE_GATE. VBP is a 2u/10u PMOS diode at 1 µA, fed by a 1u/20u slave on VBN. The ``vbnc`` and ``vbnc_m`` lines and the VDUMP1 buffer stay as landed. SOURCE_CASCODE and SINK_CASCODE come from two 0.25 µA diode stacks in the bias cell that copy the units' drops, as the landed VCP generator does. The generators inside DAC1 are removed. The noise of SOURCE_CASCODE cancels to first order, because the master's cascode shares it and the loop corrects the master.
+VBP and VBN keep their densities. VBN is the gate of an N master of 1u/20u at 1 µA below a 8u/1u cascode on ``vbnc``, fed by a source unit on SOURCE_GATE. VBP is a 2u/10u PMOS diode fed 1 µA by a 1u/20u slave on VBN. The ``vbnc`` and ``vbnc_m`` lines and the VDUMP1 buffer stay as landed, except that the ``vbnc`` diode is 1.8u/1u, denser than the N cascode, to give the N master its Vds at ff_hot.
 
-A copy of the landed noise bench with a second bias cell feeding only OTA1 and INT2 gives less than 0.001 µVrms from that cell (tt, scratch copy of the ``noise`` bench, landed schematic). Every bias term that does not reach DAC1 is common mode at OTA1 and INT2, so only the DAC1 lines matter to the noise row.
+SOURCE_CASCODE is the gate of a dense PMOS diode (0.35u/0.5u, bulk on source) carrying 0.25 µA from VBN below a string of 6.5 R1 units. The diode needs more source-gate voltage than the DAC1 cascodes by an amount that grows with temperature, and this keeps the units' Vds above their Vdsat, which grows the same way. SINK_CASCODE is the gate of an NMOS diode of 3u/1u carrying 0.25 µA from VBP above a string of seven R1 units. The generators that sat inside DAC1 are removed.
+
+Every bias term that does not reach DAC1 is common mode at OTA1 and INT2. On the ``noise`` bench the cell that feeds only OTA1 and INT2 adds less than 0.01 µVrms at every corner.
 
 Start-up
 ~~~~~~~~
 
-At power-up SOURCE_GATE sits near VDD and every current is zero. As in the landed cell, a node pulled up by a weak L=100u PMOS drives an NMOS kick that pulls SOURCE_GATE down until the VBN branch conducts, and an NMOS on VBN then pulls the node low and releases the kick. The amplifier tails hang on ``vbnc_m`` and wake up with VBN. SOURCE_GATE carries about 48 pF, and the folded cascode slews it at about 15 mV/µs, so the kick device must be weak enough to leave the line within about 0.1 V of its final value. This is the case to watch on ``bias_startup`` at ss_cold.
+At power-up SOURCE_GATE sits near VDD and every current is zero. A node pulled up by an L=100u PMOS drives two weak NMOS kicks, one on SOURCE_GATE and one on the folding-source gate, and an NMOS whose gate is ``rref`` pulls the node low once the master carries about half its current. Without the second kick, the folding-source gate, which carries three unit gates and is charged only by its 0.75 µA sink, stayed high for about 10 µs after the ramp and left the amplifier with no folding current. ``bias_startup`` measures the settling after a 10 µs supply ramp with DAC1 in its dump state.
 
 Ports
 ~~~~~
 
-DAC1 loses its VBP and VBN inputs and both cells gain four lines. In ``harquen_bias`` the new ports follow VDUMP1, and in ``harquen_dac1`` they follow N_ZERO. The top level, the wire loads and every bench that places either cell follow the new port lists.
+DAC1 lost its VBP and VBN inputs and both cells gained four lines. In ``harquen_bias`` the new ports follow VDUMP1, and in ``harquen_dac1`` they follow N_ZERO. Voltages are from the ``noise`` bench's operating point (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -94,16 +98,16 @@ DAC1 loses its VBP and VBN inputs and both cells gain four lines. In ``harquen_b
      - description
    * - SOURCE_GATE
      - output
-     - gate of the DAC1 source units, 0.29 V (ss_cold) to 0.67 V (ff_hot)
+     - gate of the DAC1 source units, 0.41 V (ss_cold), 0.59 V (tt), 0.80 V (ff_hot)
    * - SOURCE_CASCODE
      - output
-     - gate of the DAC1 P cascodes, puts the unit drains 0.135 V below the units' resistor at ss_cold
+     - gate of the DAC1 P cascodes, 0.35 V (ss_cold) to 0.65 V (ff_hot)
    * - SINK_GATE
      - output
-     - gate of the DAC1 sink units, 0.28 V (ff_hot) to 0.41 V (ss_cold)
+     - gate of the DAC1 sink units, 0.45 V (ss_cold) to 0.31 V (ff_hot)
    * - SINK_CASCODE
      - output
-     - gate of the DAC1 N cascodes, puts the unit drains at 0.4 V
+     - gate of the DAC1 N cascodes, puts the sink units' drains near 0.35 V
 
 Devices
 ~~~~~~~
@@ -118,12 +122,12 @@ Devices
      - reason
    * - source unit (DAC1, master, feed, VBN feed)
      - 3 + 6 + 1 + 1
-     - PMOS 64u/10u over one R1
+     - PMOS 64u/10u, eight fingers, over one R1
      - 1 µA
-     - weak inversion for 0.105 V of Vdsat at ss_cold, 640 µm² for flicker, its gates give SOURCE_GATE its dominant-pole capacitance
+     - weak inversion for a low Vdsat, 640 µm² for flicker
    * - sink unit (DAC1) and sink replica
      - 3 + 1
-     - NMOS 40u/10u, units over one R1
+     - NMOS 40u/10u, four fingers, units over one R1
      - 1 µA
      - weak inversion, 400 µm² for flicker and matching
    * - R_ref
@@ -133,371 +137,191 @@ Devices
      - 100 kΩ seen from ``rref`` with the tap at VREF/3
    * - bias amplifier pair
      - 2
-     - NMOS 80u/10u
+     - NMOS 80u/10u, eight fingers
      - 0.5 µA
      - flicker, half current for the loop's phase margin
-   * - folding sources
-     - 2
-     - PMOS 64u/10u over two R1
+   * - folding sources and their gate diode
+     - 2 + 1
+     - PMOS 64u/10u over one R1
      - 0.75 µA
-     - 0.3 V of degeneration keeps their noise about a quarter of the pair's in power
+     - 0.15 V of degeneration, room for the folding cascode at ff_hot
+   * - folding cascodes and their gate diode
+     - 2 + 1
+     - PMOS 16u/2u, two fingers, diode below six R1
+     - 0.25 µA
+     - folding nodes about 0.3 V under VDD
    * - mirror
      - 2
      - NMOS 2u/10u over one R1
      - 0.25 µA
-     - small gates keep its pole near 1.4 MHz
+     - small gates keep its pole near 1 MHz
    * - replica amplifier pair
      - 2
      - PMOS 16u/4u, bulk on source
-     - 0.1 µA
+     - 0.05 µA
      - room at 0.4 V input at ss_cold
    * - SOURCE_GATE capacitor
      - 1
-     - cmim 5 pF to VDD
+     - cmim 81.6u × 81.6u (10 pF) to VDD
      -
      - phase margin of the master loop
    * - replica compensation
-     - 1
-     - cmim 1.5 pF, SINK_GATE to the replica drain
+     - 1 + 1
+     - cmim 44.7u × 44.7u (3 pF) and one R1, SINK_GATE to the replica drain
      -
-     - Miller capacitor of the replica loop
+     - Miller capacitor and its nulling resistor
 
-The chain adds about 11 700 µm² of gate (most of it in the eleven source units and the bias amplifier pair), about 40 R1 units of rppd (about 8 000 µm²) and 6.5 pF of cmim. These are large devices, chosen because area is cheaper here than current or noise.
+The bias cell and DAC1 together draw 17.6 µA at tt against the landed 15.35 µA, 2.3 µA more (scratch operating point of the two cells with DAC1 steered to its bit-1 branches, schematic).
 
-The supply current of the bias cell and DAC1 together goes from 15.35 µA (landed, tt) to about 16.8 µA: master 6, bias amplifier 1.7, feed 1, replica amplifier 0.2, VBN 1, VBP 1, ``vbnc`` 0.54, VDUMP1 buffer 1.78, start-up 0.06, cascode-gate generators 0.5, DAC1 units 3. That adds about 1.4 µA at tt.
+Headroom
+~~~~~~~~
 
-Headroom at ss_cold
-~~~~~~~~~~~~~~~~~~~
-
-Vdsat is the model's ``vdss`` from the device decks at the device's own bias (ss, 1.08 V, -20 °C, wcs resistors). Each R1 drop is 0.2 V at every corner, because the currents are VREF over R1 units. The sink side is tightest at ff_hot, so its row is given there too.
+The tight stacks are the DAC1 source branch (R1, unit, switch and cascode between VDD and 0.6 V, which leaves 0.28 V for three devices at ss_cold) and, at ff_hot, the folded cascode's output branch and the N master under its cascode. ``bias_loop`` prints the smallest Vds - Vdsat over every bias device meant to be saturated (the start-up devices are not), and ``dac1_saturation`` the smallest over the DAC1 units all the time and over each cascode while it conducts, through a bit-1 pulse, the dump and a bit-0 pulse.
 
 .. list-table::
    :header-rows: 1
 
-   * - stack
-     - device
-     - Vds (V)
-     - Vdsat (V)
-     - margin (mV)
-   * - DAC1 source, VDD 1.08 V to VGN 0.600 V
-     - R1
-     - 0.200
-     -
-     -
-   * -
-     - source unit PMOS
-     - 0.135
-     - 0.105
-     - 30
-   * -
-     - switch PMOS 2u/0.13u (on)
-     - 0.013
-     -
-     -
-   * -
-     - cascode PMOS 16u/0.5u
-     - 0.132
-     - 0.099
-     - 33
-   * - DAC1 sink, VGP 0.600 V to VSS
-     - cascode NMOS 24u/1u
-     - 0.190
-     - 0.095
-     - 95
-   * -
-     - switch NMOS 2u/0.13u (on)
-     - 0.010
-     -
-     -
-   * -
-     - sink unit NMOS
-     - 0.200
-     - 0.097
-     - 103
-   * -
-     - R1
-     - 0.200
-     -
-     -
-   * - DAC1 sink at ff_hot
-     - cascode, sink unit
-     - 0.198, 0.200
-     - 0.133, 0.135
-     - 65, 65
-   * - master, VDD to ``rref`` 0.600 V
-     - source unit PMOS
-     - 0.135
-     - 0.105
-     - 30
-   * -
-     - cascode, two fingers of 16u/0.5u
-     - 0.145
-     - 0.099
-     - 46
-   * - sink replica, tap 0.200 V to 0.400 V
-     - replica NMOS
-     - 0.200
-     - 0.097
-     - 103
-   * -
-     - feed PMOS (above one R1)
-     - 0.480
-     - 0.105
-     - 375
-   * - bias amplifier
-     - tail NMOS on ``vbnc_m``
-     - 0.43
-     - 0.16
-     - 270
-   * -
-     - pair NMOS
-     - 0.20
-     - 0.093
-     - 110
-   * -
-     - folding source PMOS (above 0.3 V)
-     - 0.15
-     - 0.105
-     - 45
-   * -
-     - folding cascode PMOS to SOURCE_GATE 0.286 V
-     - 0.34
-     - 0.10
-     - 240
-   * -
-     - mirror NMOS (above 0.05 V)
-     - 0.236
-     - 0.117
-     - 119
-   * - bias amplifier at ff_hot
-     - folding cascode to SOURCE_GATE 0.675 V
-     - 0.195
-     - 0.13
-     - 65
-   * - replica amplifier
-     - pair PMOS, 0.4 V inputs
-     - 0.37
-     - 0.089
-     - 281
-   * - VBN and VBP
-     - VBN feed PMOS (above one R1)
-     - 0.334
-     - 0.105
-     - 229
-   * -
-     - VBN slave that feeds the VBP diode
-     - 0.367
-     - 0.254
-     - 113
+   * - figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - smallest bias margin, mV (``bias_loop``)
+     - 16.0 (N cascode)
+     - 18.0 (N cascode)
+     - 19.7
+   * - smallest DAC1 margin through both phases, mV (``dac1_saturation``)
+     - 60.0 (source unit)
+     - 16.0 (N dump cascode)
+     - 30.0 (source unit)
+   * - master current against VREF over R_ref, % (``bias_loop``)
+     - +0.092
+     - +0.019
+     - +0.194
+   * - DAC1 gain, source and sink against VREF over R1, % (``dac1_current``)
+     - +0.153
+     - -0.033
+     - +0.347
+   * - settling after a 10 µs supply ramp, µs (``bias_startup``)
+     - 4.0
+     - 5.6
+     - 6.8
 
-The DAC1 source stack is the tight one, with 63 mV to share between unit and cascode, so SOURCE_CASCODE must track the unit's Vdsat. The landed N master already reads 7 mV out of saturation at ff_hot, and its cascode gate needs the same care in the build.
+The density of VBP and VBN against the landed cell was checked on a scratch operating point, with a copy of every slave geometry of OTA1, INT2 and DAC2 at 0.4 V of Vds on each cell's lines (schematic, no DAC load on the landed cell). VBN slaves carry -0.23% (tt), -0.51% (ss_cold) and -1.19% (ff_hot) against the landed cell, and VBP slaves +0.43%, -2.01% and +1.70%. The VBP diode works at its own Vsg of 0.5 to 0.7 V of Vds where the landed pass device worked near 0.35 V, which is most of the VBP figure at ss_cold.
+
+The supply sweep of DR2 (``bias_supply`` at ss and -20 °C with wcs resistors, DAC1 steered to its bit-1 branches) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD (V)
+     - 1.00
+     - 1.04
+     - 1.08
+     - 1.12
+     - 1.16
+     - 1.20
+     - 1.24
+     - 1.28
+     - 1.32
+   * - master error (%)
+     - -0.006
+     - +0.007
+     - +0.019
+     - +0.030
+     - +0.040
+     - +0.050
+     - +0.058
+     - +0.067
+     - +0.075
+   * - smallest bias margin (mV)
+     - -23.4
+     - 10.0
+     - 18.0
+     - 17.2
+     - 16.5
+     - 16.0
+     - 15.5
+     - 15.0
+     - 14.5
+   * - smallest DAC1 margin, bit-1 branches (mV)
+     - -23.5
+     - 10.0
+     - 21.3
+     - 25.7
+     - 29.2
+     - 32.0
+     - 34.4
+     - 36.6
+     - 38.4
+
+Below 1.04 V the DAC1 source stack runs out of room, but the master's error stays within 0.01% because every current is set by its degeneration.
 
 Loops
 ~~~~~
 
-The master loop has one high-impedance node, SOURCE_GATE, with about 40 pF of unit gates plus the 5 pF capacitor. The next poles, near 1 MHz, are ``rref`` (100 kΩ against about 1.5 pF) and the master's source nodes, where the gate capacitance bypasses the degeneration. With the pair at 1 µA a side the loop crossed at 440 kHz with 41° at tt, and neither a Miller capacitor to ``rref`` nor a capacitor across the R_ref strings helped. Halving the pair current and adding 5 pF brought it to the figures below. The thin-oxide gate leakage of the source units (about 10 nA at ff_hot) loads SOURCE_GATE and sets the loop's DC gain. The replica loop is a two-stage loop (replica amplifier, then the replica) with a Miller capacitor across the replica.
-
-The figures come from scratch AC decks of the chain, with each amplifier as an ideal transconductor of its pair's gm from the device decks and everything else real. The folded cascode's internal poles are not in them.
+``bias_loop`` breaks each loop at its high-impedance node by Blackman's impedance ratio, against a copy whose loop is opened at the amplifier's input by 1 F to ground: the master loop at SOURCE_GATE, opened at ``rref``, and the replica loop at SINK_GATE, opened at the replica's drain. The VDUMP1 buffer is measured as a unity-gain follower, as before. ``pm_deg`` is the lowest of the three margins.
 
 .. list-table::
    :header-rows: 1
 
-   * - loop
+   * - loop (``bias_loop``)
      - tt
      - ss_cold
      - ff_hot
    * - master loop, crossing and phase margin
-     - 207 kHz, 70°
-     - 258 kHz, 65°
-     - 159 kHz, 75°
+     - 206 kHz, 62.1°
+     - 221 kHz, 58.7°
+     - 187 kHz, 65.3°
    * - master loop, DC gain
-     - 66 dB
-     - 74 dB
-     - 57 dB
+     - 56.4 dB
+     - 58.9 dB
+     - 52.7 dB
    * - replica loop, crossing and phase margin
-     - 274 kHz, 62°
-     - 278 kHz, 63°
-     - 269 kHz, 60°
+     - 518 kHz, 85.5°
+     - 603 kHz, 91.3°
+     - 458 kHz, 78.2°
+   * - replica loop, DC gain
+     - 47.9 dB
+     - 47.7 dB
+     - 48.0 dB
+   * - VDUMP1 buffer, crossing and phase margin
+     - 3.90 MHz, 75.8°
+     - 3.78 MHz, 82.7°
+     - 3.98 MHz, 68.6°
 
-The VDUMP1 buffer is unchanged. At 57 dB the master's error from the leakage is about 0.1% at ff_hot. On the same decks the source and sink currents agree within 0.12% at every corner, and the source current is VREF/R1 within 0.02% at tt.
+Noise
+~~~~~
 
-Noise budget
-~~~~~~~~~~~~
-
-Terms are input-referred, 10 Hz to 10 kHz, in µVrms, after the DAC weighting, which counts white noise (a device's total less its flicker) at d = 0.5 in power and flicker at d² = 0.25. Each row gives one device of its kind. The chain rows come from the chain deck's ``.noise`` (with every term of the bias amplifier counted twice, as its measured transfer to the input is 2.00) and from the amplifiers' device decks. The DAC1 cascodes, switches and cascode-gate generators are taken from the landed ``noise`` run (schematic) as an upper bound, because degeneration raises the units' output resistance about fivefold and their terms fall with it. R1 and OTA1 are from the landed run at full weight.
+``noise`` counts xint1 and the bias cell of OTA1 and INT2 in full, and DAC1 and its bias cell gated (white noise at d = 0.5 and flicker at d² = 0.25 in power).
 
 .. list-table::
    :header-rows: 1
 
-   * - term
-     - count
-     - tt white
-     - tt flicker
-     - ss_cold white
-     - ss_cold flicker
-     - ff_hot white
-     - ff_hot flicker
-   * - DAC1 source unit, PMOS
-     - 3
-     - 1.63
-     - 0.86
-     - 1.49
-     - 0.84
-     - 1.78
-     - 0.87
-   * - DAC1 source unit, R1
-     - 3
-     - 3.36
-     - 0.22
-     - 3.30
-     - 0.23
-     - 3.41
-     - 0.22
-   * - DAC1 sink unit, NMOS
-     - 3
-     - 1.07
-     - 0.73
-     - 0.97
-     - 0.71
-     - 1.19
-     - 0.76
-   * - DAC1 sink unit, R1
-     - 3
-     - 3.48
-     - 0.23
-     - 3.41
-     - 0.24
-     - 3.52
-     - 0.22
-   * - master, PMOS
-     - 6
-     - 0.96
-     - 0.50
-     - 0.86
-     - 0.48
-     - 1.06
-     - 0.52
-   * - master, R1
-     - 6
-     - 1.97
-     - 0.13
-     - 1.90
-     - 0.13
-     - 2.04
-     - 0.13
-   * - R_ref above the tap
-     - 12
-     - 1.45
-     - 0.10
-     - 1.39
-     - 0.10
-     - 1.52
-     - 0.10
-   * - R_ref below the tap
-     - 7
-     - 0.32
-     - 0.02
-     - 0.34
-     - 0.02
-     - 0.29
-     - 0.02
-   * - feed, PMOS
-     - 1
-     - 0.83
-     - 0.44
-     - 0.69
-     - 0.39
-     - 1.02
-     - 0.50
-   * - feed, R1
-     - 1
-     - 1.72
-     - 0.11
-     - 1.53
-     - 0.11
-     - 1.96
-     - 0.12
-   * - sink replica
-     - 1
-     - 3.21
-     - 2.20
-     - 2.90
-     - 2.13
-     - 3.58
-     - 2.27
-   * - bias amplifier pair
-     - 2
-     - 3.54
-     - 1.29
-     - 3.00
-     - 1.22
-     - 4.20
-     - 1.36
-   * - bias amplifier folding source
-     - 2
-     - 1.69
-     - 0.29
-     - 1.29
-     - 0.22
-     - 2.25
-     - 0.38
-   * - bias amplifier mirror
-     - 2
-     - 1.63
-     - 1.35
-     - 1.33
-     - 1.16
-     - 2.00
-     - 1.56
-   * - replica amplifier pair
-     - 2
-     - 0.29
-     - 0.19
-     - 0.25
-     - 0.18
-     - 0.35
-     - 0.20
-   * - chain, root sum of squares
-     -
-     - 13.7
-     - 4.3
-     - 12.8
-     - 4.0
-     - 14.7
-     - 4.5
-   * - DAC1 cascodes, switches and their gate lines (landed, bound)
-     -
-     - 1.0
-     - 2.1
-     - 0.9
-     - 3.1
-     - 1.3
-     - 2.8
-   * - R1 pair (landed, full weight)
-     - 2
-     - 8.6
-     - 2.3
-     - 8.3
-     - 2.3
-     - 9.0
-     - 2.3
-   * - OTA1 (landed, full weight)
-     -
-     - 2.6
-     - 8.6
-     - 2.2
-     - 7.9
-     - 3.4
-     - 9.6
+   * - figure (``noise``)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - in band, µVrms
+     - 19.92
+     - 18.74
+     - 21.32
+   * - white part, µVrms
+     - 17.04
+     - 16.08
+     - 18.12
+   * - flicker part, µVrms
+     - 10.33
+     - 9.63
+     - 11.24
 
-The root sum of squares of everything is 19.2 µVrms at tt, 18.2 at ss_cold and 20.9 at ff_hot, against the specification's 30 and the 25 aimed at for ff_hot. White noise dominates the chain, and most of it is the units' own R1 resistors, which only a larger drop could lower and the source side has no room for. The next terms are the bias amplifier, which both sides share in amplitude, the master's resistors and R_ref. As a check on the hand values, the three source units give 6.7 µV weighted at ff_hot against 7.7 for an ideal 0.2 V degeneration, and R_ref with its tap gives 5.3 µV against 5.3 from its 4.5 µV static on the source side and 6.0 µV static through the tap.
+White noise dominates the chain. The largest terms at ff_hot are R1 at the input (6.6 µV each), OTA1's second-stage loads (5.3 µV each, flicker), the sink replica (4.5 µV counted), the bias amplifier pair (4.3 and 4.2 µV) and each DAC1 unit's R1 (3.7 µV). The bias cell that feeds DAC1 gives 12.9 µV and DAC1 itself 10.1 µV at ff_hot, OTA1 and R1 13.7 µV.
 
-Checks for the build
-~~~~~~~~~~~~~~~~~~~~
+Crossings
+~~~~~~~~~
 
-The built cells must be run on ``noise``, ``bias_loop`` (which has to break the master loop at ``rref`` and the replica loop at the replica's drain), ``bias_startup`` and ``dac_isi`` at tt, ss_cold and ff_hot, with every bias and DAC1 device saturated in both DAC phases. The folded cascode's own poles, the start-up slew on SOURCE_GATE, the ISI of the larger source units' drain node and the 2% density check of every VBP and VBN slave against the landed cell are the open risks. A 60-sample mismatch deck of single units (tt, seed 7) gives a current sigma of 0.13% per source unit, 0.15% per sink unit and 0.14% per R1 unit. Combined by hand over the source and sink units, the master, the replica, the tap ratio, R_ref against R1 and the bias amplifier's offset, the DAC gain sigma is about 0.17%, against 0.7% allowed.
+At 85 °C and 1.08 V (a crossing of the specification's ranges, scratch operating point of the two cells, schematic) the SOURCE_CASCODE generator's temperature slope overshoots: the master's cascode and the conducting DAC1 P cascode are 82 mV (ff), 60 mV (tt) and 30 mV (ss) out of saturation, and the SOURCE_CASCODE diode's VBN sink 10 to 26 mV. The source current still follows its degeneration, at +0.12% (ff), +0.09% (tt) and +0.05% (ss) against VREF over R1, and the master at +0.12%. The units stay saturated there. This is a listed case, and a generator whose slope flattens at the low supply would cure it. Its effect on the DAC1 pulse charge (``dac_isi``) has not been run. At ss, -20 °C and typical resistors every device is saturated.
 
 Where the numbers come from
 ---------------------------
 
-Every figure in this document and in the README names its bench and says whether it comes from the model, the schematic or an extracted layout. Nothing is extracted yet. The figures of the proposed bias chain come from scratch decks of kit devices, as its section says, and are not schematic figures.
+Every figure in this document and in the README names its bench and says whether it comes from the model, the schematic or an extracted layout. Nothing is extracted yet.
