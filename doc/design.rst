@@ -46,7 +46,7 @@ Blocks
    * - ``harquen_dacdrv``
      - Clock buffer, CKQ for the quantizer, a latch that takes the bit only while the pulse switches are off, and make-before-break drives for both DACs (about 2 ns of overlap on every edge).
 
-The DAC switches sit below a cascode in every branch, so the node between source and switch is pinned by the cascode gate whatever the destination does. This is what keeps the pulse charge after a 1 and after a 0 within 0.03% on the ``dac_isi`` bench (schematic, all three corners).
+The DAC switches sit below a cascode in every branch, so the node between source and switch is pinned by the cascode gate whatever the destination does. With the landed small DAC1 units this kept the pulse charge after a 1 and after a 0 within 0.03% on the ``dac_isi`` bench (schematic, all three corners). The degenerated DAC1 units of the reference chain below raise it to 0.09% at ff_hot.
 
 Bias and DAC1 reference chain
 -----------------------------
@@ -205,6 +205,12 @@ The tight stacks are the DAC1 source branch (R1, unit, switch and cascode betwee
      - 4.0
      - 5.6
      - 6.8
+   * - DAC1 pulse charge after a 1 minus after a 0, % (``dac_isi``)
+     - +0.039
+     - +0.076
+     - +0.090
+
+The DAC1 pulse charge step is within the specification's 0.1% on the schematic, but with little room at ff_hot, against 0.006% for the landed DAC1 with its small units. The shared drain node of the three source units now carries the drains of three fingered 64u/10u devices and rises by 45 mV at ff_hot while the branches change over (``dac_isi``, ``dac1_sp_rise_mv``), and the idle branches' switch-to-cascode nodes keep a voltage that depends on the last bit. Extraction will add capacitance to both, so this figure must be rerun on the drawn cell, and a bleed that pins every idle branch node, or one cascode per side above the switches, is the fix to try first if it moves.
 
 The density of VBP and VBN against the landed cell was checked on a scratch operating point, with a copy of every slave geometry of OTA1, INT2 and DAC2 at 0.4 V of Vds on each cell's lines (schematic, no DAC load on the landed cell). VBN slaves carry -0.23% (tt), -0.51% (ss_cold) and -1.19% (ff_hot) against the landed cell, and VBP slaves +0.43%, -2.01% and +1.70%. The VBP diode works at its own Vsg of 0.5 to 0.7 V of Vds where the landed pass device worked near 0.35 V, which is most of the VBP figure at ss_cold.
 
