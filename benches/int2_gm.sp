@@ -66,7 +66,7 @@ VHI hi_s 0 {vdd}
 VLO lo_s 0 0
 RHI hi_s hi 1k
 RLO lo_s lo 1k
-xdac1 s1gp s1gn vdump1 hi lo hi lo hi lo vbp vbn vdd vss harquen_dac1
+xdac1 s1gp s1gn vdump1 hi lo hi lo hi lo source_gate source_cascode sink_gate sink_cascode vdd vss harquen_dac1
 
 .control
 set num_threads=1
