@@ -357,6 +357,11 @@ Crossings
 
 At 85 °C and 1.08 V (a crossing of the specification's ranges, scratch operating point of the two cells, schematic) the SOURCE_CASCODE generator's temperature slope overshoots: the master's cascode and the conducting DAC1 P cascode are 82 mV (ff), 60 mV (tt) and 30 mV (ss) out of saturation, and the SOURCE_CASCODE diode's VBN sink 10 to 26 mV. The source current still follows its degeneration, at +0.12% (ff), +0.09% (tt) and +0.05% (ss) against VREF over R1, and the master at +0.12%. The units stay saturated there. This is a listed case, and a generator whose slope flattens at the low supply would cure it. Its effect on the DAC1 pulse charge (``dac_isi``) has not been run. At ss, -20 °C and typical resistors every device is saturated.
 
+Aims closed by their effect
+---------------------------
+
+The VDUMP1 buffer takes 82 ns to come back within 1 mV after a 1 µA, 5 ns spike (``vdump1_spike``, schematic, tt), against the 20 ns aimed at. We keep it, because DAC1's pulse current moves by at most 1.5e-4 % per volt of VDUMP1 (``dac_isi``, schematic, every corner), so the spike's 28 mV excursion moves a pulse charge by about 4e-6 %, far below a tenth of the 0.1% limit of the pulse-charge row. ``dac_isi`` runs DAC1 on the real buffer, and its figure holds that effect in full.
+
 Where the numbers come from
 ---------------------------
 
