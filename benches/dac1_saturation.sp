@@ -1,4 +1,4 @@
-harquen_dac1 device margins through a bit-1 pulse, the dump, and a bit-0 pulse
+harquen_dac1 margins over Vdsat through a bit-1 pulse, the dump and a bit-0 pulse
 .include $ROOT/spice/harquen.spice
 .options method=gear
 
@@ -31,111 +31,55 @@ xdac1 gp gn dump p_dump p_one p_zero n_dump n_one n_zero source_gate source_casc
 
 .control
 set num_threads=1
-save i(Vgp) i(Vgn) i(Vdump)
-save @n.xdac1.xmp1.nsg13_lv_pmos[vds] @n.xdac1.xmp1.nsg13_lv_pmos[vdss] @n.xdac1.xmp1.nsg13_lv_pmos[ids]
-save @n.xdac1.xmp2.nsg13_lv_pmos[vds] @n.xdac1.xmp2.nsg13_lv_pmos[vdss] @n.xdac1.xmp2.nsg13_lv_pmos[ids]
-save @n.xdac1.xmp3.nsg13_lv_pmos[vds] @n.xdac1.xmp3.nsg13_lv_pmos[vdss] @n.xdac1.xmp3.nsg13_lv_pmos[ids]
-save @n.xdac1.xmn1.nsg13_lv_nmos[vds] @n.xdac1.xmn1.nsg13_lv_nmos[vdss] @n.xdac1.xmn1.nsg13_lv_nmos[ids]
-save @n.xdac1.xmn2.nsg13_lv_nmos[vds] @n.xdac1.xmn2.nsg13_lv_nmos[vdss] @n.xdac1.xmn2.nsg13_lv_nmos[ids]
-save @n.xdac1.xmn3.nsg13_lv_nmos[vds] @n.xdac1.xmn3.nsg13_lv_nmos[vdss] @n.xdac1.xmn3.nsg13_lv_nmos[ids]
-save @n.xdac1.xmcp1.nsg13_lv_pmos[vds] @n.xdac1.xmcp1.nsg13_lv_pmos[vdss] @n.xdac1.xmcp1.nsg13_lv_pmos[ids]
-save @n.xdac1.xmcp2.nsg13_lv_pmos[vds] @n.xdac1.xmcp2.nsg13_lv_pmos[vdss] @n.xdac1.xmcp2.nsg13_lv_pmos[ids]
-save @n.xdac1.xmcp3.nsg13_lv_pmos[vds] @n.xdac1.xmcp3.nsg13_lv_pmos[vdss] @n.xdac1.xmcp3.nsg13_lv_pmos[ids]
-save @n.xdac1.xmcn1.nsg13_lv_nmos[vds] @n.xdac1.xmcn1.nsg13_lv_nmos[vdss] @n.xdac1.xmcn1.nsg13_lv_nmos[ids]
-save @n.xdac1.xmcn2.nsg13_lv_nmos[vds] @n.xdac1.xmcn2.nsg13_lv_nmos[vdss] @n.xdac1.xmcn2.nsg13_lv_nmos[ids]
-save @n.xdac1.xmcn3.nsg13_lv_nmos[vds] @n.xdac1.xmcn3.nsg13_lv_nmos[vdss] @n.xdac1.xmcn3.nsg13_lv_nmos[ids]
-tran 0.2n 900n 0 0.5n
 
-* margins of the units all the time, and of each cascode while its branch carries current
-* (from 20 ns after each edge to 5 ns before the next)
-let window = (time gt 20n) * (time lt 95n) + (time gt 121n) * (time lt 295n) + (time gt 321n) * (time lt 495n) + (time gt 521n) * (time lt 695n) + (time gt 721n) * (time lt 895n)
-let dac1_sat_margin_mv = 1e3
-let margin = (@n.xdac1.xmp1.nsg13_lv_pmos[vds] - @n.xdac1.xmp1.nsg13_lv_pmos[vdss]) * 1e3
-let used = window
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmp1
+* DAC1 is drawn, and extraction renumbers its devices, so its margins come from its nets: each
+* device's Vds against the Vdsat of the bias cell's device of the same size and current density
+* (master unit, master cascode, sink replica; the sink replica's denser channel bounds the N cascode)
+save v(vdd) v(gp) v(gn) v(dump)
+save v(xdac1.ps1) v(xdac1.ps2) v(xdac1.ps3) v(xdac1.sp) v(xdac1.xp1) v(xdac1.xp2) v(xdac1.xp3)
+save v(xdac1.ns1) v(xdac1.ns2) v(xdac1.ns3) v(xdac1.sn) v(xdac1.xn1) v(xdac1.xn2) v(xdac1.xn3)
+save @n.xbias.xmu1.nsg13_lv_pmos[vdss] @n.xbias.xmc0.nsg13_lv_pmos[vdss] @n.xbias.xmr.nsg13_lv_nmos[vdss]
+save i(Vgp) i(Vgn) i(Vdump)
+tran 0.2n 900n 0 0.5n
+let unit_p = @n.xbias.xmu1.nsg13_lv_pmos[vdss]
+let cascode_p = @n.xbias.xmc0.nsg13_lv_pmos[vdss]
+let unit_n = @n.xbias.xmr.nsg13_lv_nmos[vdss]
+
+* settled windows, from 20 ns after each edge to 5 ns before the next
+let dumping = (time gt 20n) * (time lt 95n) + (time gt 321n) * (time lt 495n) + (time gt 721n) * (time lt 895n)
+let one = (time gt 121n) * (time lt 295n)
+let zero = (time gt 521n) * (time lt 695n)
+let settled = dumping + one + zero
+
+* every unit, all the time
+let units = 1
+foreach node ps1 ps2 ps3
+  let m = v(xdac1.$node) - v(xdac1.sp) - unit_p
+  let units = (units + m - abs(units - m)) / 2
 end
-let margin = (@n.xdac1.xmp2.nsg13_lv_pmos[vds] - @n.xdac1.xmp2.nsg13_lv_pmos[vdss]) * 1e3
-let used = window
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmp2
+foreach node ns1 ns2 ns3
+  let m = v(xdac1.sn) - v(xdac1.$node) - unit_n
+  let units = (units + m - abs(units - m)) / 2
 end
-let margin = (@n.xdac1.xmp3.nsg13_lv_pmos[vds] - @n.xdac1.xmp3.nsg13_lv_pmos[vdss]) * 1e3
-let used = window
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmp3
+let unit_margin_mv = 1e3 * vecmin(units * settled + (1 - settled))
+
+* each cascode while its branch conducts: P to VGN and N from VGP for a 1, the other way for a 0
+let a = v(xdac1.xp1) - v(gn) - cascode_p
+let b = v(gp) - v(xdac1.xn1) - unit_n
+let c_one = (a + b - abs(a - b)) / 2
+let a = v(xdac1.xp2) - v(gp) - cascode_p
+let b = v(gn) - v(xdac1.xn2) - unit_n
+let c_zero = (a + b - abs(a - b)) / 2
+let a = v(xdac1.xp3) - v(dump) - cascode_p
+let b = v(dump) - v(xdac1.xn3) - unit_n
+let c_dump = (a + b - abs(a - b)) / 2
+let cascode_margin_mv = 1e3 * vecmin(c_one * one + c_zero * zero + c_dump * dumping + (1 - settled))
+
+let dac1_sat_margin_mv = unit_margin_mv
+if cascode_margin_mv < dac1_sat_margin_mv
+  let dac1_sat_margin_mv = cascode_margin_mv
 end
-let margin = (@n.xdac1.xmn1.nsg13_lv_nmos[vds] - @n.xdac1.xmn1.nsg13_lv_nmos[vdss]) * 1e3
-let used = window
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmn1
-end
-let margin = (@n.xdac1.xmn2.nsg13_lv_nmos[vds] - @n.xdac1.xmn2.nsg13_lv_nmos[vdss]) * 1e3
-let used = window
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmn2
-end
-let margin = (@n.xdac1.xmn3.nsg13_lv_nmos[vds] - @n.xdac1.xmn3.nsg13_lv_nmos[vdss]) * 1e3
-let used = window
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmn3
-end
-let margin = (@n.xdac1.xmcp1.nsg13_lv_pmos[vds] - @n.xdac1.xmcp1.nsg13_lv_pmos[vdss]) * 1e3
-let used = window * (abs(@n.xdac1.xmcp1.nsg13_lv_pmos[ids]) gt 1u)
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmcp1
-end
-let margin = (@n.xdac1.xmcp2.nsg13_lv_pmos[vds] - @n.xdac1.xmcp2.nsg13_lv_pmos[vdss]) * 1e3
-let used = window * (abs(@n.xdac1.xmcp2.nsg13_lv_pmos[ids]) gt 1u)
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmcp2
-end
-let margin = (@n.xdac1.xmcp3.nsg13_lv_pmos[vds] - @n.xdac1.xmcp3.nsg13_lv_pmos[vdss]) * 1e3
-let used = window * (abs(@n.xdac1.xmcp3.nsg13_lv_pmos[ids]) gt 1u)
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmcp3
-end
-let margin = (@n.xdac1.xmcn1.nsg13_lv_nmos[vds] - @n.xdac1.xmcn1.nsg13_lv_nmos[vdss]) * 1e3
-let used = window * (abs(@n.xdac1.xmcn1.nsg13_lv_nmos[ids]) gt 1u)
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmcn1
-end
-let margin = (@n.xdac1.xmcn2.nsg13_lv_nmos[vds] - @n.xdac1.xmcn2.nsg13_lv_nmos[vdss]) * 1e3
-let used = window * (abs(@n.xdac1.xmcn2.nsg13_lv_nmos[ids]) gt 1u)
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmcn2
-end
-let margin = (@n.xdac1.xmcn3.nsg13_lv_nmos[vds] - @n.xdac1.xmcn3.nsg13_lv_nmos[vdss]) * 1e3
-let used = window * (abs(@n.xdac1.xmcn3.nsg13_lv_nmos[ids]) gt 1u)
-let low = vecmin(margin * used + 1e3 * (1 - used))
-if low < dac1_sat_margin_mv
-  let dac1_sat_margin_mv = low
-  set worst = xmcn3
-end
-echo smallest margin in $worst
-print dac1_sat_margin_mv
+print unit_margin_mv cascode_margin_mv dac1_sat_margin_mv
 meas tran i_one_source find i(Vgn) at=250n
 meas tran i_zero_source find i(Vgp) at=650n
 .endc
