@@ -8,12 +8,16 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# Layouts drawn by one Magic script a cell
+LAYOUTS := build/layout/harquen_quantizer.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 # xschem runs that start together can exit 1 without a netlist unless HOME has .xschem
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists sim test pytest signoff clean
+.PHONY: all netlists layout plots sim test pytest signoff clean
 
-all: netlists $(VENV)/.installed
+all: netlists layout $(VENV)/.installed
 
 $(VENV)/.installed:
 	python3 -m venv $(VENV)
@@ -27,10 +31,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
+# Magic waits at its prompt after an error in a script, so stdin is closed
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout of $* was not written, see build/layout/$*.log"; exit 1; }
+
+# Layout plots in doc/, committed
+plots: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
+
 clean:
 	rm -rf build
 
-# Tests: pytest, then signoff on every configuration; the pending list and run times are printed
+# Tests: pytest, then signoff on every configuration; the pending list and the loop run times are printed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: pytest signoff
@@ -38,12 +57,13 @@ test: pytest signoff
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(VENV)/.installed
+signoff: netlists layout $(VENV)/.installed
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
-	    $(PYTHON) -m harquen.runtimes build/signoff/$$(basename $$config .toml) || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m harquen.runtimes build/signoff/harquen || status=1; \
+	exit $$status
 
-sim: netlists $(VENV)/.installed
+sim: netlists layout $(VENV)/.installed
 	signoff sim signoff/harquen.toml loop_pos --corner tt --samples 0

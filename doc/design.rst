@@ -48,7 +48,54 @@ Blocks
 
 The DAC switches sit below a cascode in every branch, so the node between source and switch is pinned by the cascode gate whatever the destination does. This is what keeps the pulse charge after a 1 and after a 0 within 0.03% on the ``dac_isi`` bench (schematic, all three corners).
 
+Layout
+------
+
+The quantizer is drawn in Magic by ``layout/harquen_quantizer.tcl``, and ``make layout`` writes its GDS to ``build/layout/``. The kit's device generator draws each transistor, and the script places, ties and wires them. All devices stand in one row with their diffusions on a common baseline. A Metal1 tap rail runs under each section (VSS under the NMOS devices, VDD in the two n-wells), and every other terminal is stacked up to a Metal3 stub that meets its net's Metal4 track in a channel above the row.
+
+The row is mirrored about the tail device MN0. The P-side devices (MN3, MP1, MP3, MP5 and the buffers and latch half on out_p) are on the right, and their N-side twins are flipped on the left, so that every twin net gets the same wiring. The input pair is split into halves of W=1.5u placed MN1a, MN2a, MN0, MN2b, MN1b between two dummies (A B tail B A), so both sides share one centroid and each has one half in each orientation. Twin nets run on adjacent tracks between VDD shields, with the latch's inner nodes int_p and int_n lowest.
+
+.. image:: harquen_quantizer.png
+
+``layout/plot.py`` draws the plot from the built GDS (``make plots``). The figures below are from the extracted netlist, except where the schematic is named for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - extracted
+     - schematic
+     - from
+   * - area
+     - 1316 µm²
+     -
+     - ``signoff run signoff/harquen_quantizer.toml`` (lvs)
+   * - wiring capacitance
+     - 215 fF
+     -
+     - the same run (pex)
+   * - decision time, ±1 mV at 0.6 V
+     - 4.30 ns (tt), 7.14 ns (ss_cold), 3.46 ns (ff_hot)
+     - 1.25 ns (tt)
+     - ``decide`` bench of ``signoff/harquen_quantizer.toml``
+   * - decision time, ±1 mV at 0.6 V, tt
+     - 4.09 ns
+     - 1.04 ns
+     - ``quantizer`` bench of ``signoff/harquen.toml``
+   * - supply current, tt
+     - 0.85 µA
+     - 0.26 µA
+     - the same
+   * - kickback, tt
+     - 4.96 mV
+     - 5.11 mV
+     - the same
+
+The wiring triples the latch nodes' capacitance, which is what slows the decision and raises the current. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
+
+The tracks of X2P, X2N, CKQ, Q and QB inside the cell are part of the extracted netlist, while the wire loads in ``spice/wire_loads.spice`` stand for the wires between the cells. None of them belongs to the quantizer alone, so all of them stay.
+
 Where the numbers come from
 ---------------------------
 
-Every figure in this document and in the README names its bench and says whether it comes from the model, the schematic or an extracted layout. Nothing is extracted yet.
+Every figure in this document and in the README names its bench and says whether it comes from the model, the schematic or an extracted layout. The quantizer figures under Layout come from its extracted netlist, and every other figure from the schematic.

@@ -87,6 +87,12 @@ Hysteresis
 Current and offset trade
    A 4u input pair with 1u latch devices drew 0.59 µA at ff_hot. The pair settled at 3u by 2u with 0.5u latch devices (offset sigma 3.6 mV, 0.41 µA).
 
+Extracted quantizer gave the same bit for +1 and -1 mV
+   The first drawn row had the NMOS devices on one side, the PMOS devices on the other and the tracks in no particular order. The extracted netlist put 4.9 fF from CKQ on out_n against 1.4 fF on out_p, and 3.8 fF from tail on int_p against 1.0 fF on int_n, and this offset exceeded 1 mV. The row was mirrored about the tail device with the N-side twins flipped, twin nets were put on adjacent tracks between VDD shields, and the int_p and int_n tracks were moved lowest and shortened. The trip point now lies within 0.25 mV of zero at tt.
+
+Extraction that never finished
+   In the mirrored row, the Metal1 of the right-hand VDD rail stopped short of its shield bar, so the cell held two nodes named VDD. Magic's ext2spice wrote an infinite capacitance between them and then hung at full CPU until it was stopped. The rail now reaches its bar, and LVS sees one VDD.
+
 DACs and their driver (harquen_dac1, harquen_dac2, harquen_dacdrv)
 ------------------------------------------------------------------
 
