@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # Layouts drawn by one Magic script a cell
-LAYOUTS := build/layout/harquen_quantizer.gds
+LAYOUTS := build/layout/harquen_quantizer.gds build/layout/harquen_dac1.gds build/layout/harquen_dac2.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem runs that start together can exit 1 without a netlist unless HOME has .xschem
@@ -34,7 +34,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Magic waits at its prompt after an error in a script, so stdin is closed
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/row.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1

@@ -51,51 +51,49 @@ The DAC switches sit below a cascode in every branch, so the node between source
 Layout
 ------
 
-The quantizer is drawn in Magic by ``layout/harquen_quantizer.tcl``, and ``make layout`` writes its GDS to ``build/layout/``. The kit's device generator draws each transistor, and the script places, ties and wires them. All devices stand in one row with their diffusions on a common baseline. A Metal1 tap rail runs under each section (VSS under the NMOS devices, VDD in the two n-wells), and every other terminal is stacked up to a Metal3 stub that meets its net's Metal4 track in a channel above the row.
+The quantizer and both DACs are drawn in Magic, each by a script of its own in ``layout/`` on the drawing steps of ``layout/row.tcl``, and ``make layout`` writes their GDS to ``build/layout/``. The kit's device generator draws each transistor, and the scripts place, tie and wire them. Each cell is one row of devices with their diffusions on a common baseline. A Metal1 tap rail runs under each group of devices (VSS under the NMOS devices, the well's own net under the PMOS ones), and every other terminal is stacked up to a Metal3 stub that meets its net's Metal4 track in a channel just above the short devices. Devices of L=9.5u and more are turned, drain on top, and reach their tracks from above.
 
-The row is mirrored about the tail device MN0. The P-side devices (MN3, MP1, MP3, MP5 and the buffers and latch half on out_p) are on the right, and their N-side twins are flipped on the left, so that every twin net gets the same wiring. The input pair is split into halves of W=1.5u placed MN1a, MN2a, MN0, MN2b, MN1b between two dummies (A B tail B A), so both sides share one centroid and each has one half in each orientation. Twin nets run on adjacent tracks between VDD shields, with the latch's inner nodes int_p and int_n lowest.
+The quantizer's row is mirrored about the tail device MN0. The P-side devices (MN3, MP1, MP3, MP5 and the buffers and latch half on out_p) are on the right, and their N-side twins are flipped on the left, so that every twin net gets the same wiring. The input pair is split into halves of W=1.5u placed MN1a, MN2a, MN0, MN2b, MN1b between two dummies (A B tail B A), so both sides share one centroid and each has one half in each orientation. Twin nets run on adjacent tracks between VDD shields, with the latch's inner nodes int_p and int_n lowest.
 
 .. image:: harquen_quantizer.png
 
-``layout/plot.py`` draws the plot from the built GDS (``make plots``). The figures below are from the extracted netlist, except where the schematic is named for comparison.
+In each DAC the source units and the sink units stand in a row between two dummies of their own size, so the units of one side share the row's centre. DAC1 has three units on each side (2u/10u PMOS, 1u/20u NMOS). DAC2's source (0.86u/10u) and sink (0.43u/20u) are single devices in the schematic, so each stands alone between its dummies, and a common-centroid array needs them split into units there first. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode, so that the node between them (XP1 to XP3, XN1 to XN3) is a short Metal1 bridge. The capacitance of these nodes sets DAC2's pulse step. The device sizes and unit counts are variables at the top of each DAC script.
+
+.. image:: harquen_dac1.png
+
+.. image:: harquen_dac2.png
+
+``layout/plot.py`` draws the plots from the built GDS (``make plots``). Area and wiring come from ``signoff run`` on each cell's own configuration (``signoff/harquen_quantizer.toml``, ``signoff/harquen_dac1.toml``, ``signoff/harquen_dac2.toml``), which also holds its DRC, its LVS and one row on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - extracted
-     - schematic
-     - from
-   * - area
-     - 1316 µm²
-     -
-     - ``signoff run signoff/harquen_quantizer.toml`` (lvs)
-   * - wiring capacitance
-     - 215 fF
-     -
-     - the same run (pex)
-   * - decision time, ±1 mV at 0.6 V
-     - 4.30 ns (tt), 7.14 ns (ss_cold), 3.46 ns (ff_hot)
-     - 1.25 ns (tt)
-     - ``decide`` bench of ``signoff/harquen_quantizer.toml``
-   * - decision time, ±1 mV at 0.6 V, tt
-     - 4.09 ns
-     - 1.04 ns
-     - ``quantizer`` bench of ``signoff/harquen.toml``
-   * - supply current, tt
-     - 0.85 µA
-     - 0.26 µA
-     - the same
-   * - kickback, tt
-     - 4.96 mV
-     - 5.11 mV
-     - the same
+   * - cell
+     - area
+     - wiring
+     - row of its own configuration, extracted (schematic)
+   * - ``harquen_quantizer``
+     - 1274 µm²
+     - 211 fF
+     - ``decide``, ±1 mV at 0.6 V: 4.21 ns (tt), 6.96 ns (ss_cold), 3.37 ns (ff_hot), at most 100 ns (1.25 ns at tt)
+   * - ``harquen_dac1``
+     - 1719 µm²
+     - 130 fF
+     - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.0013% (tt), -0.00004% (ss_cold), 0.020% (ff_hot), within ±0.1% (0.0012, -0.00001, 0.020%)
+   * - ``harquen_dac2``
+     - 1326 µm²
+     - 92 fF
+     - ``pulse``, the same: 0.084% (tt), 0.086% (ss_cold), 0.080% (ff_hot), within ±0.1% (0.035, 0.037, 0.032%)
 
-The wiring triples the latch nodes' capacitance, which is what slows the decision and raises the current. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
+The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench, take its bias lines from diode-connected unit devices at 1 µA and hold its outputs with voltage sources, so they leave out the integrators that the ``dac_isi`` bench includes. With all three drawn cells extracted, ``dac_isi`` gives k2 steps of 0.067% (tt) and 0.072% (ss_cold) and k1 steps of 0.0068% and -0.0004%, against 0.032% and 0.0059% at worst on the schematic.
 
-The tracks of X2P, X2N, CKQ, Q and QB inside the cell are part of the extracted netlist, while the wire loads in ``spice/wire_loads.spice`` stand for the wires between the cells. None of them belongs to the quantizer alone, so all of them stay.
+In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.09 ns against 1.04 ns, draws 0.85 µA against 0.26 µA and kicks back 4.96 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
+
+Magic's extraction rules for this kit give an n-well no capacitance to the substrate, so the wells of the DAC PMOS cascodes, which sit on the switch nodes XP1 to XP3 and on DAC2's DHR, carry less capacitance in the extracted netlists than in silicon.
+
+The wire loads in ``spice/wire_loads.spice`` stand for the wires between the cells, and none of them belongs to a drawn cell alone, so all of them stay.
 
 Where the numbers come from
 ---------------------------
 
-Every figure in this document and in the README names its bench and says whether it comes from the model, the schematic or an extracted layout. The quantizer figures under Layout come from its extracted netlist, and every other figure from the schematic.
+Every figure in this document and in the README names its bench and says whether it comes from the model, the schematic or an extracted layout. The figures under Layout come from the extracted netlists, except where the schematic is named, and every other figure from the schematic.

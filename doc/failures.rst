@@ -105,6 +105,9 @@ DAC2 with DAC1's sizes
 DAC2 dump replica too high
    The low replica node sat at 0.63 V and left the PMOS dump cascode 3 mV of margin at ss_cold. A narrower follower fixed it.
 
+Drawn DAC2 with a pulse step of 0.106%
+   The first drawn DAC2 was one flat row 226 µm long, with its channel above the tallest device, and its ``pulse`` bench gave a step of 0.106% at ss_cold (extracted) against 0.041% on the schematic. Dropping the wiring capacitance of the switch nodes XP1 to XP3 and XN1 to XN3 alone (0.8 fF and 0.24 fF per node) brought it to 0.049%, so these nodes set the step. The long devices were turned, the tracks moved just above the short devices, the cascode wells put 0.9 µm from their switches and the cascode gate stubs taken out past the drain, which gave 0.095%. With the bench's bias lines from unit diodes the step is now 0.080 to 0.086% over the corners, still about twice the schematic's.
+
 Whole loop
 ----------
 

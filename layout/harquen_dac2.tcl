@@ -1,0 +1,95 @@
+# harquen_dac2 drawn in Magic: one row of devices, the long ones turned, and Metal4 tracks above the short ones
+source [file join [file dirname [info script]] row.tcl]
+set cell harquen_dac2
+
+# Sizes (w l) and unit counts, from xschem/harquen_dac2.sch
+set source_units 1
+set source {0.86 10}
+set sink_units 1
+set sink {0.43 20}
+set switch {0.15 0.13}
+set cascode {0.3 0.3}
+set p_slave {0.5 10}
+set p_diode {0.25 13}
+set n_replica {0.3 0.3}
+set n_mirror {0.4 14}
+set dump_sink {0.6 20}
+set dump_follower {0.6 2}
+set dump_source {1.2 10}
+set dump_p_follower {2 1}
+
+# Source and sink units in a row between dummies; all units of one side share its centre
+proc array_row {prefix model size units net gate rail} {
+    set row [list DUMMY${prefix}a $model {*}$size $rail $rail $rail]
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend row M${prefix}$unit $model {*}$size $net $gate $rail
+    }
+    return [concat $row [list DUMMY${prefix}b $model {*}$size $rail $rail $rail]]
+}
+
+# Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that
+# the row stays short. Each NMOS switch sits right of its cascode, so that the node between
+# them is a short Metal1 bridge.
+set nmos_long [concat [array_row N nmos $sink $sink_units SN VBN VSS] [list \
+    MRL1 nmos {*}$dump_sink DLR VBN VSS \
+    MBD3 nmos {*}$n_mirror MN_REF MN_REF VSS \
+    MBN1 nmos {*}$n_mirror VCP MN_REF VSS]]
+set nmos_short [list \
+    MBR2 nmos {*}$n_replica VCN VCN MN_REF \
+    MCN1 nmos {*}$cascode DHP VCN XN1 \
+    MSN1 nmos {*}$switch XN1 N_ONE SN \
+    MCN2 nmos {*}$cascode DHN VCN XN2 \
+    MSN2 nmos {*}$switch XN2 N_ZERO SN \
+    MCN3 nmos {*}$cascode DHR VCN XN3 \
+    MSN3 nmos {*}$switch XN3 N_DUMP SN \
+    MRL2 nmos {*}$dump_follower VDD VCN DLR]
+set pmos_long [concat [list \
+    MBP1 pmos {*}$p_diode VCP VCP VDD \
+    MBP2 pmos {*}$p_slave VCN VBP VDD] \
+    [array_row P pmos $source $source_units SP VBP VDD] [list \
+    MRH1 pmos {*}$dump_source DHR VBP VDD]]
+
+# The PMOS cascodes and the high dump follower sit in wells of their own, tied to their
+# sources. Each switch stands in a VDD well of its own right of its cascode, so that the
+# node between them is a short Metal1 bridge.
+set switch_cascode_pairs [list \
+    [list MCP1 pmos {*}$cascode DLN VCP XP1] [list MSP1 pmos {*}$switch XP1 P_ONE SP] \
+    [list MCP2 pmos {*}$cascode DLP VCP XP2] [list MSP2 pmos {*}$switch XP2 P_ZERO SP] \
+    [list MCP3 pmos {*}$cascode DLR VCP XP3] [list MSP3 pmos {*}$switch XP3 P_DUMP SP]]
+set high_follower [list MRH2 pmos {*}$dump_p_follower VSS VCP DHR]
+
+# Tracks run just above the short devices, and the turned devices reach them from above.
+# The cascode gate lines run farthest from the switch drives and the dump nodes, with the
+# supplies between.
+set tracks {SP SN P_ONE P_ZERO P_DUMP N_ONE N_ZERO N_DUMP DLP DLN DHP DHN DLR DHR VDD VSS
+    VBP VBN MN_REF VCN VCP}
+set local {XN1 XN2 XN3 XP1 XP2 XP3}
+set ports {DLP DLN DHP DHN P_DUMP P_ONE P_ZERO N_DUMP N_ONE N_ZERO VBP VBN VDD VSS}
+set gap 0.7
+set section_gap 2.0
+set well_gap 0.9
+
+cellname create $cell
+set nmos_start [lindex [group VSS turned $nmos_long] 0]
+set nmos_end [lindex [group VSS plain $nmos_short] 1]
+rect metal1 $nmos_start $rail_bottom $nmos_end $rail_top
+set x [expr {$x + $section_gap}]
+lassign [group VDD turned $pmos_long] pmos_start pmos_end
+set taps [list [expr {($pmos_start + $pmos_end) / 2.0}]]
+foreach {cascode_device switch_device} $switch_cascode_pairs {
+    set x [expr {$x + $well_gap - $gap}]
+    group [lindex $cascode_device 6] plain $cascode_device
+    set x [expr {$x + $well_gap - $gap}]
+    lassign [group VDD plain $switch_device] start end
+    lappend taps [expr {($start + $end) / 2.0}]
+}
+strap $taps
+set x [expr {$x + $well_gap - $gap}]
+group DHR plain $high_follower
+
+connect $local $tracks {MCP1 MCP2 MCP3}
+bar VSS [expr {$nmos_start - 0.6}] $nmos_start
+bar VDD [expr {$pmos_start - 0.6}] $pmos_start
+channel $tracks $tracks
+finish $ports
+quit -noprompt

@@ -64,7 +64,7 @@ The project needs `signoff`, its sign-off tool, on PATH. It simulates every benc
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | the top level `harquen.spice` and the estimated wire loads |
-| `layout/` | Magic scripts that draw the quantizer, and the plot script |
+| `layout/` | Magic scripts that draw the quantizer and both DACs, their shared drawing steps and the plot script |
 | `benches/` | ngspice testbenches, one for each row |
 | `harquen/` | design script, bit-mean measurement, run-time report |
 | `signoff/` | configuration, limits and the pending list |
