@@ -31,9 +31,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
-# Magic waits at its prompt after an error in a script, so stdin is closed
 layout: $(LAYOUTS)
 
+# Magic waits at its prompt after an error in a script, so stdin is closed
 build/layout/%.gds: layout/%.tcl layout/row.tcl
 	@mkdir -p build/layout
 	rm -f $@

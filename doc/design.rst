@@ -85,11 +85,13 @@ In each DAC the source units and the sink units stand in a row between two dummi
      - 92 fF
      - ``pulse``, the same: 0.084% (tt), 0.086% (ss_cold), 0.080% (ff_hot), within ±0.1% (0.035, 0.037, 0.032%)
 
-The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench, take its bias lines from diode-connected unit devices at 1 µA and hold its outputs with voltage sources, so they leave out the integrators that the ``dac_isi`` bench includes. With all three drawn cells extracted, ``dac_isi`` gives k2 steps of 0.067% (tt) and 0.072% (ss_cold) and k1 steps of 0.0068% and -0.0004%, against 0.032% and 0.0059% at worst on the schematic.
+The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench, take its bias lines from diode-connected unit devices at 1 µA and hold its outputs with voltage sources, so they leave out the integrators that the ``dac_isi`` bench includes. With all three drawn cells extracted, ``dac_isi`` gives k2 steps of 0.067% (tt), 0.072% (ss_cold) and 0.054% (ff_hot), and k1 steps of 0.0068%, -0.0004% and 0.0051%, against 0.032% and 0.0059% at worst on the schematic.
 
-In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.09 ns against 1.04 ns, draws 0.85 µA against 0.26 µA and kicks back 4.96 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
+In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.00 ns against 1.04 ns, draws 0.83 µA against 0.26 µA and kicks back 4.95 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
 
 Magic's extraction rules for this kit give an n-well no capacitance to the substrate, so the wells of the DAC PMOS cascodes, which sit on the switch nodes XP1 to XP3 and on DAC2's DHR, carry less capacitance in the extracted netlists than in silicon.
+
+With all three drawn cells extracted and the rest on the schematic, ``loop_pos`` gives a bit-mean error of -0.0020 FS at tt (quantizer alone extracted), -0.0015 FS at ss_cold and -0.0029 FS at ff_hot.
 
 The wire loads in ``spice/wire_loads.spice`` stand for the wires between the cells, and none of them belongs to a drawn cell alone, so all of them stay.
 

@@ -16,15 +16,6 @@ set p_diode {0.5 9.5}
 set n_replica {2 1}
 set n_mirror {1 14}
 
-# Source and sink units in a row between dummies; all units of one side share its centre
-proc array_row {prefix model size units net gate rail} {
-    set row [list DUMMY${prefix}a $model {*}$size $rail $rail $rail]
-    for {set unit 1} {$unit <= $units} {incr unit} {
-        lappend row M${prefix}$unit $model {*}$size $net $gate $rail
-    }
-    return [concat $row [list DUMMY${prefix}b $model {*}$size $rail $rail $rail]]
-}
-
 # Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that
 # the row stays short. Each NMOS switch sits right of its cascode, so that the node between
 # them is a short Metal1 bridge.

@@ -18,15 +18,6 @@ set dump_follower {0.6 2}
 set dump_source {1.2 10}
 set dump_p_follower {2 1}
 
-# Source and sink units in a row between dummies; all units of one side share its centre
-proc array_row {prefix model size units net gate rail} {
-    set row [list DUMMY${prefix}a $model {*}$size $rail $rail $rail]
-    for {set unit 1} {$unit <= $units} {incr unit} {
-        lappend row M${prefix}$unit $model {*}$size $net $gate $rail
-    }
-    return [concat $row [list DUMMY${prefix}b $model {*}$size $rail $rail $rail]]
-}
-
 # Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that
 # the row stays short. Each NMOS switch sits right of its cascode, so that the node between
 # them is a short Metal1 bridge.

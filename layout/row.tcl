@@ -51,6 +51,16 @@ proc device_cell {model w l} {
     return [dict get $made $key]
 }
 
+# Units of a DAC source or sink in a row between dummies of their size, so that all units
+# share the row's centre
+proc array_row {prefix model size units net gate rail} {
+    set row [list DUMMY${prefix}a $model {*}$size $rail $rail $rail]
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend row M${prefix}$unit $model {*}$size $net $gate $rail
+    }
+    return [concat $row [list DUMMY${prefix}b $model {*}$size $rail $rail $rail]]
+}
+
 # A group of devices on one tap rail: VSS under NMOS, the well's net under PMOS. Devices
 # are drawn as generated, flipped (drain on the right) or turned (drain on top, source on
 # the rail, gate on the right), which suits long devices.
@@ -256,7 +266,7 @@ proc channel {tracks labelled} {
 
 # Ports, then the GDS
 proc finish {ports} {
-    global cell env
+    global cell
     set index 1
     foreach net $ports {
         findlabel $net
@@ -264,7 +274,6 @@ proc finish {ports} {
         incr index
     }
     select top cell
-    set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-    file mkdir $out
-    gds write $out/$cell.gds
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
 }
