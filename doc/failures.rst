@@ -147,6 +147,12 @@ Hysteresis
 Current and offset trade
    A 4u input pair with 1u latch devices drew 0.59 µA at ff_hot. The pair settled at 3u by 2u with 0.5u latch devices (offset sigma 3.6 mV, 0.41 µA).
 
+Extracted quantizer gave the same bit for +1 and -1 mV
+   The first drawn row had the NMOS devices on one side, the PMOS devices on the other and the tracks in no particular order. The extracted netlist put 4.9 fF from CKQ on out_n against 1.4 fF on out_p, and 3.8 fF from tail on int_p against 1.0 fF on int_n, and this offset exceeded 1 mV. The row was mirrored about the tail device with the N-side twins flipped, twin nets were put on adjacent tracks between VDD shields, and the int_p and int_n tracks were moved lowest and shortened. The trip point now lies within 0.25 mV of zero at tt.
+
+Extraction that never finished
+   In the mirrored row, the Metal1 of the right-hand VDD rail stopped short of its shield bar, so the cell held two nodes named VDD. Magic's ext2spice wrote an infinite capacitance between them and then hung at full CPU until it was stopped. The rail now reaches its bar, and LVS sees one VDD.
+
 DACs and their driver (harquen_dac1, harquen_dac2, harquen_dacdrv)
 ------------------------------------------------------------------
 
@@ -161,6 +167,9 @@ DAC2 dump replica too high
 
 DAC2 cascode lines out of room at both extreme corners
    Each cascode gate came from a stack of two diodes, whose voltage rises at cold while the Vdsat of the current source falls. At ss_cold the VCN slave MBP2 was 103 mV out of saturation, and at ff_hot MN1 kept 22 mV. The lower diode of each stack became a long device in triode with its gate on the cascode line (a self-biased, Sooch stack), and the cascodes went from 0.3u to 0.6u wide for about 30 mV less Vgs. The ISI rose from 0.032% to 0.058%.
+
+Drawn DAC2 with a pulse step of 0.106%
+   The first drawn DAC2 was one flat row 226 µm long, with its channel above the tallest device, and its ``pulse`` bench gave a step of 0.106% at ss_cold (extracted) against 0.041% on the schematic. Dropping the wiring capacitance of the switch nodes XP1 to XP3 and XN1 to XN3 alone (0.8 fF and 0.24 fF per node) brought it to 0.049%, so these nodes set the step. The long devices were turned, the tracks moved just above the short devices, the cascode wells put 0.9 µm from their switches and the cascode gate stubs taken out past the drain, which gave 0.095%. With the bench's bias lines from unit diodes the step is now 0.080 to 0.086% over the corners, still about twice the schematic's.
 
 Whole loop
 ----------
