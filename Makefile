@@ -70,7 +70,7 @@ sim: netlists layout $(VENV)/.installed
 
 # Long runs outside CI; each leaves its figures in build/sweeps/NAME and doc/crossings.rst records them
 SWEEPS := sweeps/harquen_sweeps.toml
-CROSSING_BENCHES := bias_loop bias_startup ota_loop int2_loop int2_gm quantizer dac_isi noise
+CROSSING_BENCHES := bias_loop bias_startup ota_loop int2_loop int2_gm quantizer dac_isi dac1_saturation noise
 
 crossings: netlists $(VENV)/.installed
 	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4 --out build/sweeps/crossings

@@ -153,13 +153,13 @@ The proposed bias and DAC1 reference chain was read by a reviewer who had only t
    * - R1
      - high
      - The proposal's bias points came from single-finger devices up to 80 µm wide, beyond the model's 10 µm per finger. Fingered, the source unit's Vsg at 1 µA is about 0.12 V lower, so the source gate line sits near 0.80 V at ff_hot and the folded cascode's output branch is 38 mV short of room. At ff, 85 °C and 1.08 V the reference node could sit 35 mV high, a 5.9% DAC gain error.
-     - Every device is fingered at 10 µm or less and the line voltages are restated. The folding sources stand on less degeneration to give the output branch room.
-     - ``bias_loop`` (its saturation figure and master error at every corner) and the range crossings.
+     - Every device is fingered at 10 µm or less and the line voltages were restated from fingered devices. Each folding source stands on one R1 unit (0.15 V) in place of two, and the folding-cascode gate comes from a diode copy under an R1 string. At ff, 85 °C and 1.08 V the master's error is now +0.12%.
+     - ``bias_loop`` prints the smallest margin of every bias device (row bias_saturation) and the master's error at every corner, and the range crossings run it at ff, 85 °C and 1.08 V.
    * - R2
      - low
      - At 85 °C and 1.08 V the DAC1 source stack is 2 to 7 mV short of room, and a DAC1 unit sits one switch drop below the master's Vds.
-     - See the design notes for what was built.
-     - The range crossings, with DAC1's saturation in both phases.
+     - Listed, not fixed. The source current moves by only +0.05 to +0.12% there, and the case is recorded with the crossing runs.
+     - ``dac1_saturation`` at the range crossings, with DAC1's margins through both phases.
    * - R3
      - medium
      - In the reviewer's DAC1 transient decks the pulse charge after a 1 and after a 0 differs by 0.10 to 0.12%, through the floating node between switch and cascode of each idle branch.
