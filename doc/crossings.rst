@@ -135,7 +135,7 @@ Each block's shortest bench ran once at four crossings:
      - 0.070, 0.052
      - -0.0003, 0.035
      - 0.067, 0.050
-     - ISI_FF_WCS
+     - **0.116**, 0.059
    * - input-referred noise, µVrms (``noise``)
      - ≤ 30
      - 18.07
@@ -143,7 +143,7 @@ Each block's shortest bench ran once at four crossings:
      - 17.38
      - 22.99
 
-Every loop margin, the start-up, INT2's linearity and settling, the quantizer, the pulse charges and the noise hold at every crossing where they give a figure. The passives against the transistors move the effective k2/k1 from 1.45 (ss_bcs) to 2.10 (ff_wcs), 17% under and 20% over the solved 1.75, the edge of the ±20% that the loop tolerates. The model will take these ratios.
+Every loop margin, the start-up, INT2's linearity and settling, the quantizer and the noise hold at every crossing where they give a figure. DAC1's pulse-charge step does not: at ff_wcs it is 0.116% against 0.1%, where ff_hot gives 0.090%. Its cause is the node between each switch and its cascode, which floats while its branch is idle and decays by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. The degenerated DAC1 units brought larger cascodes and so more capacitance on that node. This stands on ``signoff/pending`` (dac1_isi_margin). The passives against the transistors move the effective k2/k1 from 1.45 (ss_bcs) to 2.10 (ff_wcs), 17% under and 20% over the solved 1.75, the edge of the ±20% that the loop tolerates. The model will take these ratios.
 
 Fast and hot at the low supply (ff_hot_low) is the crossing that breaks, and it breaks by room, not by function:
 
