@@ -106,7 +106,7 @@ proc group {rail orient row} {
     }
     rect metal1 $start $rail_bottom $end $rail_top
     label $rail c metal1
-    return [list $start $end]
+    return [list $start $end $top]
 }
 
 # Metal1 up to a via stack at x, y, which a Metal3 stub takes to the tracks of net
@@ -197,8 +197,8 @@ proc connect_turned {name drain gate source rail dx dy gx gy sx sy} {
         rect metal1 [expr {min($dx, $gx) - 0.15}] $sy [expr {max($dx, $gx) + 0.15}] $dy
         return
     }
-    rect metal1 [expr {$dx - 0.15}] [expr {$dy - 0.13}] [expr {$dx + 0.15}] [expr {$dy + 0.2}]
-    stack $drain $dx [expr {$dy + 0.05}]
+    rect metal1 [expr {$dx - 0.25}] [expr {$dy - 0.13}] [expr {$dx + 0.08}] [expr {$dy + 0.2}]
+    stack $drain [expr {$dx - 0.1}] [expr {$dy + 0.05}]
     if {$gate eq $drain} {
         rect metal1 [expr {min($dx, $gx) - 0.15}] [expr {$dy - 0.5}] [expr {max($dx, $gx) + 0.15}] [expr {$dy + 0.2}]
     } else {
