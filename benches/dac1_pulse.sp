@@ -1,12 +1,52 @@
 harquen_dac1 pulse charge after a 1 and after a 0
 V1 vdd 0 {vdd}
 
-* bias lines from 1 uA into diode-connected copies of a DAC1 source unit and sink unit, the
-* current density of the masters in harquen_bias
-Ip vbp 0 1u
-XMPB vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-In vdd vbn 1u
-XMNB vbn vbn 0 0 sg13_lv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* unit current 0.2 V over one R1 unit, the bias cell's VREF/3 across R1 at every corner
+Vunit unit 0 0.2
+Vread unit unit_r 0
+XRU unit_r 0 0 rppd w=0.5u l=393.5u m=1 b=0
+
+* SOURCE_GATE: a source unit over its own R1 under a P cascode into 0.6 V, as the bias cell's
+* master, with its gate moved until its R1 drops 0.2 V. The loop is slow against the pulses,
+* and 10 pF to VDD holds the line through them, as in the bias cell.
+XRSM vdd source_s 0 rppd w=0.5u l=393.5u m=1 b=0
+XMSM source_d source_gate source_s vdd sg13_lv_pmos w=64u l=10u ng=8 m=1 as=12.24p ad=12.24p ps=75.06u pd=75.06u
+XMSC source_r source_cascode source_d source_d sg13_lv_pmos w=16u l=0.5u ng=2 m=1 as=4.08p ad=4.08p ps=25.02u pd=25.02u
+Vsr source_r 0 0.6
+Vst source_t vdd -0.2
+Gsg source_gate 0 source_s source_t 10u
+Csg source_gate vdd 10p
+Rsg source_gate 0 1G
+
+* SINK_GATE: a sink unit over its own R1 with its drain at 0.4 V, as the bias cell's replica,
+* with its gate moved until its R1 drops 0.2 V
+XRKM sink_s 0 0 rppd w=0.5u l=393.5u m=1 b=0
+XMKM sink_d sink_gate sink_s 0 sg13_lv_nmos w=40u l=10u ng=4 m=1 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+Vkd sink_d 0 0.4
+Vkt sink_t 0 0.2
+Gsk sink_gate 0 sink_s sink_t 10u
+Csk sink_gate 0 3p
+Rsk sink_gate 0 1G
+
+* cascode gates from the bias cell's diodes and R1 strings, a quarter of the unit current each
+XRC1 vdd sc1 0 rppd w=0.5u l=393.5u m=1 b=0
+XRC2 sc1 sc2 0 rppd w=0.5u l=393.5u m=1 b=0
+XRC3 sc2 sc3 0 rppd w=0.5u l=393.5u m=1 b=0
+XRC4 sc3 sc4 0 rppd w=0.5u l=393.5u m=1 b=0
+XRC5 sc4 sc5 0 rppd w=0.5u l=393.5u m=1 b=0
+XRC6 sc5 sc6 0 rppd w=0.5u l=393.5u m=1 b=0
+XRCH sc6 sc_s 0 rppd w=0.5u l=196.75u m=1 b=0
+XMSCG source_cascode source_cascode sc_s sc_s sg13_lv_pmos w=0.35u l=0.5u ng=1 m=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+Fsc source_cascode 0 Vread 0.25
+XMSKG sink_cascode sink_cascode sk_s 0 sg13_lv_nmos w=3u l=1u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRK1 sk_s sk1 0 rppd w=0.5u l=393.5u m=1 b=0
+XRK2 sk1 sk2 0 rppd w=0.5u l=393.5u m=1 b=0
+XRK3 sk2 sk3 0 rppd w=0.5u l=393.5u m=1 b=0
+XRK4 sk3 sk4 0 rppd w=0.5u l=393.5u m=1 b=0
+XRK5 sk4 sk5 0 rppd w=0.5u l=393.5u m=1 b=0
+XRK6 sk5 sk6 0 rppd w=0.5u l=393.5u m=1 b=0
+XRK7 sk6 0 0 rppd w=0.5u l=393.5u m=1 b=0
+Fsk vdd sink_cascode Vread 0.25
 
 * bits 0 1 1 0 1 1, one pulse in the high half of each 390.625 ns period from 100 ns.
 * Each switch turns on 2 ns before the one that it replaces turns off, 1 ns edges, 1 kOhm.
@@ -42,13 +82,17 @@ Vvg vg 0 0.6
 Vdump vdump1 0 0.6
 Vgp gp vg 0
 Vgn gn vg 0
-xdac gp gn vdump1 pd p1 p0 nd n1 n0 vbp vbn vdd 0 harquen_dac1
+xdac gp gn vdump1 pd p1 p0 nd n1 n0 source_gate source_cascode sink_gate sink_cascode vdd 0 harquen_dac1
 
 .control
 set num_threads=1
 option method=gear
-save i(Vgp) i(Vgn)
+save i(Vgp) i(Vgn) v(source_gate) v(source_cascode) v(sink_gate) v(sink_cascode)
 tran 0.1n 2640n 0 0.2n
+meas tran source_gate_v find v(source_gate) at=90n
+meas tran source_cascode_v find v(source_cascode) at=90n
+meas tran sink_gate_v find v(sink_gate) at=90n
+meas tran sink_cascode_v find v(sink_cascode) at=90n
 let q = integ((i(Vgn) - i(Vgp)) / 2)
 linearize q
 

@@ -1,8 +1,7 @@
 harquen_dac2 pulse charge after a 1 and after a 0
 V1 vdd 0 {vdd}
 
-* bias lines from 1 uA into diode-connected copies of a DAC1 source unit and sink unit, the
-* current density of the masters in harquen_bias
+* VBP and VBN from 1 uA into copies of the VBP diode and the N master of harquen_bias
 Ip vbp 0 1u
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 In vdd vbn 1u

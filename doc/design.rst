@@ -371,7 +371,11 @@ The quantizer's row is mirrored about the tail device MN0. The P-side devices (M
 
 .. image:: harquen_quantizer.png
 
-In each DAC the source units and the sink units stand in a row between two dummies of their own size, so the units of one side share the row's centre. DAC1 has three units on each side (2u/10u PMOS, 1u/20u NMOS). DAC2's source (0.86u/10u) and sink (0.43u/20u) are single devices in the schematic, so each stands alone between its dummies, and a common-centroid array needs them split into units there first. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode, so that the node between them (XP1 to XP3, XN1 to XN3) is a short Metal1 bridge. The capacitance of these nodes sets DAC2's pulse step. The device sizes and unit counts are variables at the top of each DAC script.
+DAC1 is drawn in three bands. The three source units (64u/10u, eight fingers of 8 µm) stand in a row between two dummies of their size, the three sink units (40u/10u, four fingers) likewise in a row lower down, and both rows are centred on one vertical axis. Between them lies the R1 array: eight rppd bars of w = 0.5 µm and l = 393.5 µm, turned to run along x at a pitch of 2 µm, in the order dummy, P1, N1, N2, P2, P3, N3, dummy from the top. Every bar spans the whole array, so a gradient along x reaches every unit's resistor alike, and along y the centroids of the source bars and of the sink bars each lie a sixth of a pitch from the array's middle. Each unit's source node (ps1 to ps3, ns1 to ns3) runs on Metal2 along a channel between its row and the array to a column at the array's right end, VDD and VSS reach the bars' left ends on Metal2 columns, and the dummy bars are tied to VSS at both ends. Magic writes rppd without EXTBlock, so ``layout/extblock.py`` adds it over each bar's pSD once the GDS is written.
+
+The switch and cascode pairs of DAC1 stand in rows of their own, the P pairs above the source units and the N pairs below the sink units. Each P cascode (16u/0.5u, two fingers) has its source on its middle strip, in an n-well of its own tied to that strip, and its switch stands in a VDD well 1.8 µm away, the kit's least spacing between wells of different nets. The node between them (XP1 to XP3) is that strip and a Metal2 bridge of about 4 µm. Each N cascode (24u/1u, three fingers) has its switch 0.7 µm to its right, whose drain meets the outer source strip on Metal1, and a Metal2 strap picks up the inner source strip (XN1 to XN3). SP and SN run on Metal3 from the units' drain straps to the switches' sources, and the outputs VGP, VGN and VDUMP1 leave both pair rows on Metal4 for Metal3 columns at the right, so the long wires are on SP, SN, the outputs and the gate lines. The cell is wide because of the 393.5 µm bars.
+
+DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) are single devices in the schematic, so each stands alone between its dummies, at the end of its row next to the switches. MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) are drawn flat rather than turned, and MBP1 sits in an n-well of its own on its source MP_REF. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode, so that the node between them is a short Metal1 bridge. The capacitance of these nodes and of SP and SN sets DAC2's pulse step. The device sizes are variables at the top of each DAC script.
 
 .. image:: harquen_dac1.png
 

@@ -171,6 +171,15 @@ DAC2 cascode lines out of room at both extreme corners
 Drawn DAC2 with a pulse step of 0.106%
    The first drawn DAC2 was one flat row 226 µm long, with its channel above the tallest device, and its ``pulse`` bench gave a step of 0.106% at ss_cold (extracted) against 0.041% on the schematic. Dropping the wiring capacitance of the switch nodes XP1 to XP3 and XN1 to XN3 alone (0.8 fF and 0.24 fF per node) brought it to 0.049%, so these nodes set the step. The long devices were turned, the tracks moved just above the short devices, the cascode wells put 0.9 µm from their switches and the cascode gate stubs taken out past the drain, which gave 0.095%. With the bench's bias lines from unit diodes the step is now 0.080 to 0.086% over the corners, still about twice the schematic's.
 
+Redrawn DAC2 with a pulse step of 0.14%
+   The trimmed DAC2 (0.6u cascodes, Sooch cascode-gate stacks) drawn on the first round's row gave 0.129 to 0.143% over the corners on its ``pulse`` bench (extracted) against 0.066 to 0.074% on the schematic. In a scratch copy of the extracted deck at tt, removing every wiring capacitance gave 0.064%, removing those on SP and SN alone (10 fF in all) gave 0.104%, and those on XP1 to XP3 and XN1 to XN3 alone (0.6 fF per node) 0.083%. Moving the source and sink units to the ends of their rows next to the switches shortened SP and SN but moved the step only from 0.143 to 0.141%. The step stays unmet.
+
+Turned narrow devices in DAC2
+   Turned, MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) put their drain and gate stacks closer than the Metal3 spacing, and the drain stack of the 0.25u MBN1 came 0.07 µm from its gate contact. MBP3 and MBD3 are drawn flat, and a turned device's drain stack now sits to the left of its drain contact.
+
+DAC1 pulse step set by the bench's drive
+   With the new DAC1 (degenerated units, 16u/0.5u and 24u/1u cascodes, 2u switches) the ``pulse`` bench gives 0.121% (tt), 0.118% (ss_cold) and 0.222% (ff_hot) on the schematic, and 0.140, 0.134 and 0.228% extracted. With ideal bias lines the schematic still gives 0.183% at ff_hot. The bench drives the switches itself, 2 ns make-before-break through 1 kΩ with 1 ns edges. In a scratch deck in which harquen_bias and harquen_dacdrv (schematics) bias and drive the same DAC1, the step at ff_hot is 0.061% on the schematic and 0.063% extracted, so the layout adds little and the bench's drive sets the miss. The analog configuration of DAC1 cannot hold the driver, because a row whose bench holds a cell with no layout fails, so the row stays unmet until the driver is drawn or the bench's drive follows the driver's edges.
+
 Whole loop
 ----------
 
