@@ -12,8 +12,9 @@ Harquen is a second-order continuous-time ΔΣ modulator for the sensor ADC of a
                             |   dump: VDUMP1             | DAC2 (k2 = 3.5) into INT2's
                             |                            | cascode sources, own dump replicas
                             +---------- DACDRV ----------+  RZ pulse while CLK is high
-  VREF --> BIAS: OTA drives a PMOS pass device, R_ref = R1/2 holds VREF, I_ref = 6 uA,
-           mirrored 2:1 to the DACs and distributed to OTA1, INT2 and the VDUMP1 buffer
+  VREF --> BIAS: a folded-cascode amplifier holds R_ref at VREF through six source units, each a
+           PMOS over one R1 unit; DAC1's three source units share their gate, its three sink units
+           copy a replica on R_ref's tap, and VBP, VBN and VDUMP1 feed the other blocks
 ```
 
 ## Results
