@@ -395,15 +395,15 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
      - 211 fF
      - ``decide``, ±1 mV at 0.6 V: 4.21 ns (tt), 6.96 ns (ss_cold), 3.37 ns (ff_hot), at most 100 ns (1.25 ns at tt)
    * - ``harquen_dac1``
-     - 1719 µm²
-     - 130 fF
-     - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.0013% (tt), -0.00004% (ss_cold), 0.020% (ff_hot), within ±0.1% (0.0012, -0.00001, 0.020%)
+     - 32041 µm²
+     - 1129 fF
+     - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.140% (tt), 0.134% (ss_cold), 0.228% (ff_hot), within ±0.1%, missed (0.121, 0.118, 0.222%)
    * - ``harquen_dac2``
-     - 1326 µm²
-     - 92 fF
-     - ``pulse``, the same: 0.084% (tt), 0.086% (ss_cold), 0.080% (ff_hot), within ±0.1% (0.035, 0.037, 0.032%)
+     - 2291 µm²
+     - 140 fF
+     - ``pulse``, the same: 0.141% (tt), 0.142% (ss_cold), 0.129% (ff_hot), within ±0.1%, missed (0.072, 0.074, 0.066%)
 
-The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench, take its bias lines from diode-connected unit devices at 1 µA and hold its outputs with voltage sources, so they leave out the integrators that the ``dac_isi`` bench includes. With all three drawn cells extracted, ``dac_isi`` gives k2 steps of 0.067% (tt), 0.072% (ss_cold) and 0.054% (ff_hot), and k1 steps of 0.0068%, -0.0004% and 0.0051%, against 0.032% and 0.0059% at worst on the schematic.
+The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. With all three drawn cells extracted, ``dac_isi`` gives k1 steps of 0.049% (tt), 0.094% (ss_cold) and 0.093% (ff_hot), and k2 steps of 0.098%, 0.106% and 0.089%, so k2 misses its 0.1% at ss_cold.
 
 In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.00 ns against 1.04 ns, draws 0.83 µA against 0.26 µA and kicks back 4.95 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
 

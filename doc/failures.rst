@@ -178,7 +178,7 @@ Turned narrow devices in DAC2
    Turned, MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) put their drain and gate stacks closer than the Metal3 spacing, and the drain stack of the 0.25u MBN1 came 0.07 µm from its gate contact. MBP3 and MBD3 are drawn flat, and a turned device's drain stack now sits to the left of its drain contact.
 
 DAC1 pulse step set by the bench's drive
-   With the new DAC1 (degenerated units, 16u/0.5u and 24u/1u cascodes, 2u switches) the ``pulse`` bench gives 0.121% (tt), 0.118% (ss_cold) and 0.222% (ff_hot) on the schematic, and 0.140, 0.134 and 0.228% extracted. With ideal bias lines the schematic still gives 0.183% at ff_hot. The bench drives the switches itself, 2 ns make-before-break through 1 kΩ with 1 ns edges. In a scratch deck in which harquen_bias and harquen_dacdrv (schematics) bias and drive the same DAC1, the step at ff_hot is 0.061% on the schematic and 0.063% extracted, so the layout adds little and the bench's drive sets the miss. The analog configuration of DAC1 cannot hold the driver, because a row whose bench holds a cell with no layout fails, so the row stays unmet until the driver is drawn or the bench's drive follows the driver's edges.
+   With the new DAC1 (degenerated units, 16u/0.5u and 24u/1u cascodes, 2u switches) the ``pulse`` bench gives 0.121% (tt), 0.118% (ss_cold) and 0.222% (ff_hot) on the schematic, and 0.140, 0.134 and 0.228% extracted. With ideal bias lines the schematic still gives 0.183% at ff_hot. The bench drives the switches itself, 2 ns make-before-break through 1 kΩ with 1 ns edges. In a scratch deck in which harquen_bias and harquen_dacdrv (schematics) bias and drive the same DAC1, the step at ff_hot is 0.061% on the schematic and 0.063% extracted, so the layout adds little. The bench differs from that deck in its drive (the driver's own make-before-break overlap is 1.75 to 2.2 ns on ``dac_isi``, close to the bench's 2 ns, so its edges rather than its overlap) and in its VDUMP1, held ideally at 0.6 V, and one of these sets the miss. The analog configuration of DAC1 cannot hold the driver, because a row whose bench holds a cell with no layout fails, so the row stays unmet until the driver is drawn or the bench's drive follows the driver's edges.
 
 Whole loop
 ----------
