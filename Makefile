@@ -40,6 +40,9 @@ build/layout/%.gds: layout/%.tcl layout/row.tcl
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout of $* was not written, see build/layout/$*.log"; exit 1; }
 
+# DAC1's GDS gets EXTBlock over its rppd bars from layout/extblock.py
+build/layout/harquen_dac1.gds: layout/extblock.py
+
 # Layout plots in doc/, committed
 plots: $(LAYOUTS:build/layout/%.gds=doc/%.png)
 
