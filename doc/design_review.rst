@@ -163,5 +163,5 @@ The proposed bias and DAC1 reference chain was read by a reviewer who had only t
    * - R3
      - medium
      - In the reviewer's DAC1 transient decks the pulse charge after a 1 and after a 0 differs by 0.10 to 0.12%, through the floating node between switch and cascode of each idle branch.
-     - Checked on the real cell with ``dac_isi`` at every corner, schematic and extracted.
-     - ``dac_isi`` (row dac1_isi).
+     - Held in part. On ``dac_isi`` the built DAC1 steps by 0.039, 0.076 and 0.090% on the schematic and 0.049, 0.094 and 0.093% extracted (tt, ss_cold, ff_hot), so the row is met with little room, and the ff_wcs crossing gives 0.116%. DAC2, whose cascodes were widened for saturation, misses at ss_cold once extracted (0.106%). A DAC whose switch nodes never float is the next step, and both stand on the pending list.
+     - ``dac_isi`` (rows dac1_isi and dac2_isi) and the range crossings.
