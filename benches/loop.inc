@@ -29,5 +29,4 @@ XFF dout_q dout_qn clk dout vddff vddff 0 sg13g2_dfrbp_1
 .ic v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.x1p)=0.6 v(xdut.x1n)=0.6 v(xdut.x2p)=0.6 v(xdut.x2n)=0.6
 .ic v(xdut.xquant.out_p)={vdd} v(xdut.xquant.out_n)=0 v(dout)=0 v(xdut.qb)={vdd}
 .ic v(xdut.xdrv.bit)=0 v(xdut.xdrv.bitb)={vdd}
-* A looser truncation-error tolerance takes a fifth off the run time, with the same bits at tt
-.option method=gear trtol=20
+.option method=gear
