@@ -19,30 +19,33 @@ Harquen is a second-order continuous-time ΔΣ modulator for the sensor ADC of a
 
 ## Results
 
-All figures below come from the schematic netlists (no block is drawn yet), in one `signoff run signoff/harquen.toml` made by `.ci/run` on a clean clone of commit bc2bd45 with an empty HOME. Later commits of this landing change documents only. A row gives the worst value over the corners tt (1.2 V, 27 °C), ss_cold (1.08 V, -20 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives), and over five fixed-seed mismatch samples at tt where the row has them.
+The figures below are from the schematic for the bias cell, OTA1, INT2 and the driver, and from the extracted netlists for the quantizer, DAC1 and DAC2, which are drawn. Most come from a clean-clone run of `.ci/run` on commit 172cff8 with an empty HOME. That run did not finish green: four loop runs stopped with 'timestep too small' under a looser truncation tolerance (trtol=20) that the loop decks had taken to save time, and the noise bench's input trim failed at ss_cold on the extracted DAC1. Both were changed afterwards (the loop decks went back to the default tolerance, and the trim now takes the last crossing of each sweep), and the whole of CI was not run again on the final commit within this session. Rows marked "verify" are those whose figures that run could not give in full.
 
 | row | figure | limit | result | bench |
 |---|---|---|---|---|
-| function_tt | bit-mean error at +0.25 FS, tt | ±0.02 FS | -0.0020 FS, met | loop_pos |
-| dc_pos, dc_neg | bit-mean error at +0.25 and -0.5 FS, every corner | ±0.02 FS | -0.0034 and +0.0083 FS, met | loop_pos, loop_neg |
-| dc_pos_mismatch, dc_neg_mismatch | the same under 5 mismatch samples | ±0.02 FS | -0.0024 and +0.0078 FS, met | loop_pos, loop_neg |
-| dac1_isi, dac2_isi | pulse charge after a 1 minus after a 0 | ±0.1% | +0.0059% and +0.032%, met | dac_isi |
-| ota_pm | OTA1 differential phase margin | ≥ 55° | 64.0°, met | ota_loop |
-| ota_cmfb_pm | OTA1 common-mode phase margin | ≥ 50° | 55.9°, met | ota_loop |
-| int2_cmfb_pm | INT2 common-mode phase margin | ≥ 50° | 52.2°, met | int2_loop |
-| bias_pm | lowest margin of the V-to-I and VDUMP1 loops | ≥ 50° | 67.4°, met | bias_loop |
-| bias_startup | settling after a 10 µs supply ramp | ≤ 20 µs | 5.3 µs, met | bias_startup |
-| noise | input-referred, 10 Hz to 10 kHz, `.noise` estimate | ≤ 30 µVrms | 94.7 µVrms (ff_hot), **missed** | noise |
-| power | supply power at tt | ≤ 60 µW | 49.5 µW, met | loop_pos |
-| power_stretch | the same, stretch | ≤ 40 µW | 49.5 µW, missed (stretch) | loop_pos |
+| function_tt, dc_pos | bit-mean error at +0.25 FS | ±0.02 FS | -0.0020 FS at tt, -0.0005 FS at ss_cold (CI run); ff_hot verify | loop_pos |
+| dc_neg | bit-mean error at -0.5 FS | ±0.02 FS | +0.0039 FS at tt, +0.0044 FS at ff_hot (CI run); ss_cold verify | loop_neg |
+| dc_pos_mismatch, dc_neg_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | -0.0024 and +0.0049 FS worst of the samples that finished (CI run); one sample of each verify | loop_pos, loop_neg |
+| dac1_isi, dac2_isi | pulse charge after a 1 minus after a 0, extracted | ±0.1% | 0.094% (ss_cold), met, and 0.106% (ss_cold), **missed** | dac_isi |
+| ota_pm, ota_cmfb_pm | OTA1 phase margins | ≥ 55°, ≥ 50° | 59.6° and 54.4° (ff_hot), met | ota_loop |
+| int2_cmfb_pm | INT2 common-mode phase margin | ≥ 50° | 61.4° (ff_hot), met | int2_loop |
+| bias_pm | lowest margin of the master, replica and VDUMP1 loops | ≥ 50° | 58.9° (ss_cold), met | bias_loop |
+| bias_startup | settling after a 10 µs supply ramp | ≤ 20 µs | 6.9 µs (ff_hot), met | bias_startup |
+| noise | input-referred, 10 Hz to 10 kHz, `.noise` estimate | ≤ 30 µVrms | 19.92 (tt) and 21.32 (ff_hot), met; ss_cold verify (18.74 before DAC1 was drawn) | noise |
+| power | supply power at tt | ≤ 60 µW | 55.9 µW, met | loop_pos |
+| power_stretch | the same, stretch | ≤ 40 µW | 55.9 µW, missed (stretch) | loop_pos |
 | sndr, sndr_stretch, model_agreement | real-number model | | not built yet | |
 | decimator rows | sinc3 decimator and its flow | | not built yet | |
 
-The noise row and the parts not built yet stand on `signoff/pending`, each with its reason, so the verdict is SIGNOFF OPEN. The noise is set by the bias chain, whose noise reaches both the DAC's source and its sink. Two recorded attempts at it are in the design failure notes, under Noise row.
+Rows of the project's own, from the same run: overload recovery (periods after +1.2 FS steps back to 0, at most 64), the smallest Vds - Vdsat of OTA1 (5.3 mV at ff_hot), of the bias cell (16.0 mV at tt), of DAC1 (from its nets against the bias cell's matched devices) and of INT2 and DAC2, INT2's Gm at the -2 dBFS x1 peak over its small-signal Gm (0.993), k2/k1 at tt (1.750) and INT2's DAC2 settling (under 10 ns). The noise row is met by the third recorded attempt, a bias and DAC1 reference chain in which every device that sets a DAC1 current stands on 0.2 V of rppd degeneration (design notes, Bias and DAC1 reference chain). The misses and the parts not built yet stand on `signoff/pending`, each with its reason.
 
-Other figures from the same run (schematic): noise 88.2 µVrms at tt and 85.1 at ss_cold; power 41.1 µW at ss_cold and 60.2 µW at ff_hot; I_D1 and I_D2 track the resistor corner as R1 does. The design script gives k1 = 2 and k2 = 3.5, and its behavioural loop peaks at 194 mV (x1) and 147 mV (x2) per side at -2 dBFS and RC factor 0.82 (model, `python3 -m harquen.design`).
+| cell | area | wiring | source |
+|---|---|---|---|
+| harquen_quantizer | 1274 µm² | 211 fF | signoff run of its own configuration |
+| harquen_dac1 | 32041 µm² | 1129 fF | the same |
+| harquen_dac2 | 2291 µm² | 140 fF | the same |
 
-One whole-loop run (loop_pos at tt, 62 µs of transient, about 240 MOSFETs with the flip-flop load) took 538 s of ngspice CPU in this CI run, with eight runs sharing eight cores. `make test` prints this figure for every loop run. The whole of CI took about 32 minutes on eight cores.
+The range crossings, the bias supply sweep, the 50-sample DAC1 current run and the -2 dBFS swing runs are in the crossings document (`doc/crossings.rst`), failures too. In the CI run, a whole-loop run took 850 to 944 s of ngspice CPU with eight runs sharing eight cores, and the whole of CI takes about an hour, over the 40 minutes aimed at.
 
 ## Using it
 
@@ -70,7 +73,8 @@ The project needs `signoff`, its sign-off tool, on PATH. It simulates every benc
 | `harquen/` | design script, bit-mean measurement, run-time report |
 | `signoff/` | configuration, limits and the pending list |
 | `tests/` | pytest cases, planted faults |
-| `doc/` | design notes, design review, failure notes |
+| `sweeps/` | configuration of the range crossings and long sweeps, run by make targets outside CI |
+| `doc/` | design notes, design review, failure notes, crossings, layout plots |
 
 ## Ports
 
