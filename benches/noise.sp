@@ -51,15 +51,15 @@ set num_threads=1
 * C1 is open at DC, so trim VINP until OTA1's outputs leave the rails. Each finer sweep starts
 * 20 mV off balance, where the operating point converges as in the coarse one.
 dc vinp 1.0 1.4 1m
-meas dc coarse when v(x1p)=v(x1n) cross=last
+meas dc coarse when v(x1p)=v(x1n)
 let low = coarse - 20m
 let high = coarse + 2m
 dc vinp $&low $&high 10u
-meas dc fine when v(x1p)=v(x1n) cross=last
+meas dc fine when v(x1p)=v(x1n)
 let low = fine - 40u
 let high = fine + 40u
 dc vinp $&low $&high 0.5u
-meas dc first when v(x1p)=v(x1n) cross=last
+meas dc first when v(x1p)=v(x1n)
 set first = "$&first"
 
 * then move VINN by half that trim and trim VINP again, which brings the common mode back to 0.6 V
@@ -69,11 +69,11 @@ alter vinn = $negative
 let low = $first + $negative - 20m
 let high = $first + $negative + 2m
 dc vinp $&low $&high 10u
-meas dc again when v(x1p)=v(x1n) cross=last
+meas dc again when v(x1p)=v(x1n)
 let low = again - 40u
 let high = again + 40u
 dc vinp $&low $&high 0.5u
-meas dc trim when v(x1p)=v(x1n) cross=last
+meas dc trim when v(x1p)=v(x1n)
 set positive = "$&trim"
 alter vinp = $positive
 op

@@ -222,7 +222,7 @@ Loop benches measured inside an overload recovery
    The loop decks start with the clock high, so their operating point had a DAC pulse on and C1 open, with the virtual grounds at 0.108 V and 1.092 V at tt. The ``.ic`` on x1 and x2 alone did not stop that, and loop_neg's 127-bit window opened inside the recovery (33 zeros, then six ones). The decks now hold both plates of C1 and the INT2 outputs at VREF and set the quantizer and the driver's bit latch to a 0 with ``.ic``, and give no figures when the virtual grounds start more than 10 mV apart. Recovery from an overload is a bench of its own (``loop_recovery``).
 
 Noise bench trim caught a false crossing at ss_cold on the drawn DAC1
-   With DAC1 extracted, the operating point at the start of each trim sweep at ss_cold came out in another state, so the first crossing of x1p and x1n lay at the start of the sweep (1.003 V against a balance near 1.205 V) and every finer sweep missed. Each sweep now takes its last crossing.
+   With DAC1 extracted, the operating point at the start of each trim sweep at ss_cold came out in another state, so the first crossing of x1p and x1n lay at the start of the sweep (1.003 V against a balance near 1.205 V) and every finer sweep missed. Taking the last crossing of each sweep found the balance, but the finer sweeps then ran past 15 minutes of gmin stepping, so that change was not kept. The noise row stands on the pending list at ss_cold until the trim starts another way.
 
 Loop runs stopped with a looser truncation tolerance
    To shorten CI, the loop decks took trtol=20, which gave the same bits as the default at tt for both inputs and about a fifth less CPU time. In the clean-clone CI run, four of the sixteen loop_pos and loop_neg runs (loop_pos at ff_hot and in one mismatch sample, loop_neg at ss_cold and in another) stopped with 'timestep too small' at a clock edge. The decks went back to the default tolerance, with which every loop run of this design had finished.
