@@ -98,8 +98,8 @@ if abs(v(vgn) - v(vdump1)) > 5m
   let ok = 0
   echo "check failed: VGN is more than 5 mV from VDUMP1"
 end
-* DAC1 through its nets: the source pushes into VGN and the sink pulls from VGP, each within 1% of
-* VREF over R1 and of each other, and every unit and cascode has its drop
+* DAC1 through its nets, because extraction renumbers its devices: the source pushes into VGN and
+* the sink pulls from VGP, each within 1% of VREF over R1 and of each other
 let i_source = -i(VDACGN)
 let i_sink = i(VDACGP)
 let i_ref = i(VR1REF)
@@ -112,6 +112,27 @@ if abs(i(VDACDUMP)) > 1n
   echo "check failed: DAC1 dumps current"
 end
 print i_source i_sink i_ref
+
+* every DAC1 unit and bit-1 cascode saturated, its Vds from its nets against the Vdsat of the bias
+* cell's device of the same size and density (the sink replica's bounds the N cascode)
+let unit_p = @n.xbias.xmu1.nsg13_lv_pmos[vdss]
+let cascode_p = @n.xbias.xmc0.nsg13_lv_pmos[vdss]
+let unit_n = @n.xbias.xmr.nsg13_lv_nmos[vdss]
+let dac1_margin = vector(8)
+let dac1_margin[0] = v(xdac1.ps1) - v(xdac1.sp) - unit_p
+let dac1_margin[1] = v(xdac1.ps2) - v(xdac1.sp) - unit_p
+let dac1_margin[2] = v(xdac1.ps3) - v(xdac1.sp) - unit_p
+let dac1_margin[3] = v(xdac1.sn) - v(xdac1.ns1) - unit_n
+let dac1_margin[4] = v(xdac1.sn) - v(xdac1.ns2) - unit_n
+let dac1_margin[5] = v(xdac1.sn) - v(xdac1.ns3) - unit_n
+let dac1_margin[6] = v(xdac1.xp1) - v(dac_gn) - cascode_p
+let dac1_margin[7] = v(dac_gp) - v(xdac1.xn1) - unit_n
+let dac1_margin_mv = 1e3 * vecmin(dac1_margin)
+echo DAC1 smallest margin $&dac1_margin_mv mV
+if dac1_margin_mv < 0
+  let ok = 0
+  echo "check failed: a DAC1 unit or bit-1 cascode is not saturated"
+end
 foreach device n.xint1.xota.xm1.nsg13_lv_nmos n.xint1.xota.xm2.nsg13_lv_nmos n.xint1.xota.xm3.nsg13_lv_nmos n.xint1.xota.xm4.nsg13_lv_pmos n.xint1.xota.xm5.nsg13_lv_pmos n.xint1.xota.xm6.nsg13_lv_pmos n.xint1.xota.xm7.nsg13_lv_pmos n.xint1.xota.xm8.nsg13_lv_pmos n.xint1.xota.xm9.nsg13_lv_pmos n.xint1.xota.xm10.nsg13_lv_nmos n.xint1.xota.xm11.nsg13_lv_nmos n.xint1.xota.xm12.nsg13_lv_nmos n.xint1.xota.xm13.nsg13_lv_nmos n.xint1.xota.xm14.nsg13_lv_nmos
   let margin = @{$device}[vds] - @{$device}[vdss]
   if margin < 0

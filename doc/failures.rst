@@ -224,6 +224,9 @@ Loop benches measured inside an overload recovery
 Noise bench trim caught a false crossing at ss_cold on the drawn DAC1
    With DAC1 extracted, the operating point at the start of each trim sweep at ss_cold came out in another state, so the first crossing of x1p and x1n lay at the start of the sweep (1.003 V against a balance near 1.205 V) and every finer sweep missed. Taking the last crossing of each sweep found the balance, but the finer sweeps then ran past 15 minutes of gmin stepping, so that change was not kept. The noise row stands on the pending list at ss_cold until the trim starts another way.
 
+Noise bench lost its DAC1 saturation check
+   When the bench learned to read DAC1 through its nets, its check that every active DAC1 device is saturated was replaced by a check of DAC1's currents, which is weaker. The saturation check is back, from DAC1's nets against the Vdsat of the bias cell's matched devices, and gives 67 mV at tt and 27 mV at ff_hot with DAC1 extracted.
+
 Loop runs stopped with a looser truncation tolerance
    To shorten CI, the loop decks took trtol=20, which gave the same bits as the default at tt for both inputs and about a fifth less CPU time. In the clean-clone CI run, four of the sixteen loop_pos and loop_neg runs (loop_pos at ff_hot and in one mismatch sample, loop_neg at ss_cold and in another) stopped with 'timestep too small' at a clock edge. The decks went back to the default tolerance, with which every loop run of this design had finished.
 
