@@ -49,17 +49,23 @@ XINT2 x1p x1n x2p x2n dlp dln dhp dhn vref vbp vbn vdd 0 harquen_int2
 set num_threads=1
 
 * C1 is open at DC, so trim VINP until OTA1's outputs leave the rails. Each finer sweep starts
-* 20 mV off balance, where the operating point converges as in the coarse one.
+* 20 mV off balance, where the operating point converges as in the coarse one. The first points of
+* a sweep are not searched, because its starting operating point can land on the other side of the
+* balance for one point and read as a crossing (ss_cold with DAC1 extracted).
 dc vinp 1.0 1.4 1m
-meas dc coarse when v(x1p)=v(x1n)
+meas dc coarse when v(x1p)=v(x1n) from=1.02
 let low = coarse - 20m
 let high = coarse + 2m
+let skip = coarse - 5m
+set skip = "$&skip"
 dc vinp $&low $&high 10u
-meas dc fine when v(x1p)=v(x1n)
+meas dc fine when v(x1p)=v(x1n) from=$skip
 let low = fine - 40u
 let high = fine + 40u
+let skip = fine - 30u
+set skip = "$&skip"
 dc vinp $&low $&high 0.5u
-meas dc first when v(x1p)=v(x1n)
+meas dc first when v(x1p)=v(x1n) from=$skip
 set first = "$&first"
 
 * then move VINN by half that trim and trim VINP again, which brings the common mode back to 0.6 V
@@ -68,12 +74,16 @@ set negative = "$&negative"
 alter vinn = $negative
 let low = $first + $negative - 20m
 let high = $first + $negative + 2m
+let skip = $first + $negative - 5m
+set skip = "$&skip"
 dc vinp $&low $&high 10u
-meas dc again when v(x1p)=v(x1n)
+meas dc again when v(x1p)=v(x1n) from=$skip
 let low = again - 40u
 let high = again + 40u
+let skip = again - 30u
+set skip = "$&skip"
 dc vinp $&low $&high 0.5u
-meas dc trim when v(x1p)=v(x1n)
+meas dc trim when v(x1p)=v(x1n) from=$skip
 set positive = "$&trim"
 alter vinp = $positive
 op
