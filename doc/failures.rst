@@ -222,7 +222,7 @@ Loop benches measured inside an overload recovery
    The loop decks start with the clock high, so their operating point had a DAC pulse on and C1 open, with the virtual grounds at 0.108 V and 1.092 V at tt. The ``.ic`` on x1 and x2 alone did not stop that, and loop_neg's 127-bit window opened inside the recovery (33 zeros, then six ones). The decks now hold both plates of C1 and the INT2 outputs at VREF and set the quantizer and the driver's bit latch to a 0 with ``.ic``, and give no figures when the virtual grounds start more than 10 mV apart. Recovery from an overload is a bench of its own (``loop_recovery``).
 
 Noise bench trim caught a false crossing at ss_cold on the drawn DAC1
-   With DAC1 extracted, the operating point at the start of each trim sweep at ss_cold came out in another state, so the first crossing of x1p and x1n lay at the start of the sweep (1.003 V against a balance near 1.205 V) and every finer sweep missed. Taking the last crossing of each sweep found the balance, but the finer sweeps then ran past 15 minutes of gmin stepping, so that change was not kept. The noise row stands on the pending list at ss_cold until the trim starts another way.
+   With DAC1 extracted, the operating point at the start of each trim sweep at ss_cold came out in another state, so the first crossing of x1p and x1n lay at the start of the sweep (1.003 V against a balance near 1.205 V) and every finer sweep missed. Taking the last crossing of each sweep found the balance, but the finer sweeps then ran past 15 minutes of gmin stepping, so that change was not kept. The crossing was in fact one sweep point wide: in the run that failed, the coarse sweep found 1.2052 V and the fine sweep then read its own first point (1.1852 V, 20 mV below) as the crossing. Each sweep is now searched only past its first points (from 1.02 V in the coarse sweep, 5 mV and 30 µV before the expected balance in the finer ones), which gives 18.74 µVrms at ss_cold with DAC1 extracted in 11 minutes (``signoff sim signoff/harquen.toml noise --corner ss_cold``).
 
 Noise bench lost its DAC1 saturation check
    When the bench learned to read DAC1 through its nets, its check that every active DAC1 device is saturated was replaced by a check of DAC1's currents, which is weaker. The saturation check is back, from DAC1's nets against the Vdsat of the bias cell's matched devices, and gives 67 mV at tt and 27 mV at ff_hot with DAC1 extracted.
