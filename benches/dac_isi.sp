@@ -130,7 +130,7 @@ save i(Vm1gpa) i(Vm1gna) i(Vm2lpa) i(Vm2lna) i(Vm2hpa) i(Vm2hna) i(Vddda) i(Vm1g
 + i(Vm2lpc) i(Vm2lnc) i(Vm2hpc) i(Vm2hnc) i(Vdddc) i(Vs1gp) i(Vs1gn) i(Vt1d)
 + i(Vs2ln) i(Vs2hp) v(hi) v(clka) v(pda) v(p1a) v(p0a) v(nda)
 + v(n1a) v(n0a) v(vgpa) v(vgna) v(xdac1a.sp) v(xdac1a.sn) v(xdac2a.sp) v(xdac2a.sn)
-tran 0.1n 6445.3125n 0 0.2n
+tran 0.1n 6445.3125n 0 0.5n
 let q1a = integ((i(Vm1gna) - i(Vm1gpa)) / 2)
 let q2a = integ((i(Vm2lna) - i(Vm2lpa) - i(Vm2hpa) + i(Vm2hna)) / 2)
 let q3a = integ(i(Vm2lna) - i(Vm2lpa))

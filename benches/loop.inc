@@ -29,4 +29,7 @@ XFF dout_q dout_qn clk dout vddff vddff 0 sg13g2_dfrbp_1
 .ic v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.x1p)=0.6 v(xdut.x1n)=0.6 v(xdut.x2p)=0.6 v(xdut.x2n)=0.6
 .ic v(xdut.xquant.out_p)={vdd} v(xdut.xquant.out_n)=0 v(dout)=0 v(xdut.qb)={vdd}
 .ic v(xdut.xdrv.bit)=0 v(xdut.xdrv.bitb)={vdd}
+
+* Truncation tolerances stay at the configuration's: a looser chgtol (3e-14) or trtol (20) stops
+* some runs with 'timestep too small' at a clock edge.
 .option method=gear
