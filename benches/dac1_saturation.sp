@@ -34,10 +34,10 @@ set num_threads=1
 
 * DAC1 is drawn, and extraction renumbers its devices, so its margins come from its nets: each
 * device's Vds against the Vdsat of the bias cell's device of the same size and current density
-* (master unit, master cascode, sink replica; the sink replica's denser channel bounds the N cascode)
+* (master unit, master cascode, sink replica; the sink replica has the N cascode's current over W/L)
 save v(vdd) v(gp) v(gn) v(dump)
-save v(xdac1.ps1) v(xdac1.ps2) v(xdac1.ps3) v(xdac1.sp) v(xdac1.xp1) v(xdac1.xp2) v(xdac1.xp3)
-save v(xdac1.ns1) v(xdac1.ns2) v(xdac1.ns3) v(xdac1.sn) v(xdac1.xn1) v(xdac1.xn2) v(xdac1.xn3)
+save v(xdac1.ps1) v(xdac1.ps2) v(xdac1.ps3) v(xdac1.pc1) v(xdac1.pc2) v(xdac1.pc3) v(xdac1.sp)
+save v(xdac1.ns1) v(xdac1.ns2) v(xdac1.ns3) v(xdac1.nc1) v(xdac1.nc2) v(xdac1.nc3) v(xdac1.sn)
 save @n.xbias.xmu1.nsg13_lv_pmos[vdss] @n.xbias.xmc0.nsg13_lv_pmos[vdss] @n.xbias.xmr.nsg13_lv_nmos[vdss]
 save i(Vgp) i(Vgn) i(Vdump)
 tran 0.2n 900n 0 0.5n
@@ -51,29 +51,21 @@ let one = (time gt 121n) * (time lt 295n)
 let zero = (time gt 521n) * (time lt 695n)
 let settled = dumping + one + zero
 
-* every unit, all the time
+* every unit and every cascode, all the time, since each unit keeps its own cascode
 let units = 1
-foreach node ps1 ps2 ps3
-  let m = v(xdac1.$node) - v(xdac1.sp) - unit_p
+let cascodes = 1
+foreach k 1 2 3
+  let m = v(xdac1.ps$k) - v(xdac1.pc$k) - unit_p
   let units = (units + m - abs(units - m)) / 2
-end
-foreach node ns1 ns2 ns3
-  let m = v(xdac1.sn) - v(xdac1.$node) - unit_n
+  let m = v(xdac1.nc$k) - v(xdac1.ns$k) - unit_n
   let units = (units + m - abs(units - m)) / 2
+  let m = v(xdac1.pc$k) - v(xdac1.sp) - cascode_p
+  let cascodes = (cascodes + m - abs(cascodes - m)) / 2
+  let m = v(xdac1.sn) - v(xdac1.nc$k) - unit_n
+  let cascodes = (cascodes + m - abs(cascodes - m)) / 2
 end
 let unit_margin_mv = 1e3 * vecmin(units * settled + (1 - settled))
-
-* each cascode while its branch conducts: P to VGN and N from VGP for a 1, the other way for a 0
-let a = v(xdac1.xp1) - v(gn) - cascode_p
-let b = v(gp) - v(xdac1.xn1) - unit_n
-let c_one = (a + b - abs(a - b)) / 2
-let a = v(xdac1.xp2) - v(gp) - cascode_p
-let b = v(gn) - v(xdac1.xn2) - unit_n
-let c_zero = (a + b - abs(a - b)) / 2
-let a = v(xdac1.xp3) - v(dump) - cascode_p
-let b = v(dump) - v(xdac1.xn3) - unit_n
-let c_dump = (a + b - abs(a - b)) / 2
-let cascode_margin_mv = 1e3 * vecmin(c_one * one + c_zero * zero + c_dump * dumping + (1 - settled))
+let cascode_margin_mv = 1e3 * vecmin(cascodes * settled + (1 - settled))
 
 let dac1_sat_margin_mv = unit_margin_mv
 if cascode_margin_mv < dac1_sat_margin_mv

@@ -1,24 +1,24 @@
-# harquen_dac1 drawn in Magic: source units over the R1 array over the sink units, switch rows outside
+# harquen_dac1 drawn in Magic: source units over the R1 array over the sink units, cascodes and switches outside
 source [file join [file dirname [info script]] row.tcl]
 set cell harquen_dac1
 
 # Sizes (finger w, l, fingers) from xschem/harquen_dac1.sch
 set source_unit {8 10 8}
 set sink_unit {10 10 4}
-set p_cascode {8 0.5 2}
-set n_cascode {8 1 3}
-set p_switch {2 0.13 1}
-set n_switch {2 0.13 1}
+set p_cascode {2.665 0.5 2}
+set n_cascode {2 1 2}
+set switch {4 0.13 1}
 
 # Rows, from the top
-set y_p_pairs 36
+set y_p_cascodes 36
 set y_source 24
 set y_sink -10
-set y_n_pairs -22
+set y_n_cascodes -20
+set y_n_switches -27
 set bar_pitch 2.0
 set unit_pitch_p 86.5
 set unit_pitch_n 44.5
-set pair_pitch 8.5
+set switch_x {11.0 13.0 15.0}
 
 # R1 array from the top, so that the source and sink bars share the array's middle to a
 # sixth of a pitch. Dummy bars at both ends.
@@ -35,13 +35,14 @@ set right_vss 204.2
 set output_x [dict create VGP 208.0 VGN 209.0 VDUMP1 210.0]
 
 set masters [dict create]
-proc master {model size} {
+proc master {model size {gate top}} {
     global masters
     lassign $size w l nf
-    set key "$model $size"
+    set key "$model $size $gate"
+    set top [expr {$gate eq "top"}]
     if {![dict exists $masters $key]} {
         dict set masters $key [magic::gencell_makecell sg13g2::sg13_lv_$model w $w l $l nf $nf \
-            guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+            guard 0 topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0]
     }
     return [dict get $masters $key]
 }
@@ -141,74 +142,56 @@ proc tap_rail {type x1 x2 y1 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Tap rail under a row of devices of the given size centred on y
+proc rail_of {y size} {
+    set bottom [expr {$y - [lindex $size 0] / 2.0 - 1.3}]
+    return [list $bottom [expr {$bottom + 0.5}]]
+}
+
+# A row of units between two dummies on its tap rail, the gate bar across the units, and each
+# unit's sources and drains on straps of their own (source straps below the middle, drain straps
+# above). Returns the centres of the devices.
+proc unit_row {names model size pitch y rail reach gate source_prefix drain_prefix} {
+    set centres {}
+    foreach name $names index {-2 -1 0 1 2} {
+        set x [expr {$index * $pitch}]
+        place $name [master $model $size] $x $y
+        lappend centres $x
+    }
+    set w [lindex $size 0]
+    lassign [rail_of $y $size] rail_bottom rail_top
+    set left [expr {[lindex $centres 0] - $reach}]
+    set right [expr {[lindex $centres end] + $reach}]
+    if {$model eq "pmos"} {
+        rect nwell [expr {$left - 0.2}] [expr {$rail_bottom - 0.4}] [expr {$right + 0.2}] [expr {$y + $w / 2.0 + 0.31}]
+        tap_rail n $left $right $rail_bottom $rail_top
+    } else {
+        tap_rail p $left $right $rail_bottom $rail_top
+    }
+    label_at $rail metal1 [expr {$left + 1.0}] [expr {($rail_bottom + $rail_top) / 2.0}]
+    tie_dummy [lindex $centres 0] $y $size $rail_top
+    tie_dummy [lindex $centres end] $y $size $rail_top
+
+    set first [strips [lindex $centres 1] $size]
+    set last [strips [lindex $centres 3] $size]
+    gate_bar [lindex $first 0] [lindex $last end] $y $w
+    label_at $gate metal1 [lindex $centres 2] [expr {$y + $w / 2.0 + 0.22}]
+    foreach unit {1 2 3} {
+        set xs [strips [lindex $centres $unit] $size]
+        strap_strips [odd $xs] [expr {$y - 1.5}] $source_prefix$unit
+        strap_strips [even $xs] [expr {$y + 1.5}] $drain_prefix$unit
+    }
+    return $centres
+}
+
 cellname create $cell
 load $cell
 
-# Source units: dummies at the ends, SP strap above the middle, each unit's source node below it
-set source_master [master pmos $source_unit]
-set source_names {DUMMYPa MP1 MP2 MP3 DUMMYPb}
-set source_x {}
-foreach name $source_names index {-2 -1 0 1 2} {
-    set ux [expr {$index * $unit_pitch_p}]
-    place $name $source_master $ux $y_source
-    lappend source_x $ux
-}
-set w [lindex $source_unit 0]
-set p_rail_bottom [expr {$y_source - $w / 2.0 - 1.3}]
-set p_rail_top [expr {$p_rail_bottom + 0.5}]
-set p_row_left [expr {[lindex $source_x 0] - 43.0}]
-set p_row_right [expr {[lindex $source_x end] + 43.0}]
-rect nwell [expr {$p_row_left - 0.2}] [expr {$p_rail_bottom - 0.4}] [expr {$p_row_right + 0.2}] [expr {$y_source + $w / 2.0 + 0.31}]
-tap_rail n $p_row_left $p_row_right $p_rail_bottom $p_rail_top
-label_at VDD metal1 [expr {$p_row_left + 1.0}] [expr {($p_rail_bottom + $p_rail_top) / 2.0}]
-tie_dummy [lindex $source_x 0] $y_source $source_unit $p_rail_top
-tie_dummy [lindex $source_x end] $y_source $source_unit $p_rail_top
-
-set first [strips [lindex $source_x 1] $source_unit]
-set last [strips [lindex $source_x 3] $source_unit]
-gate_bar [lindex $first 0] [lindex $last end] $y_source $w
-label_at SOURCE_GATE metal1 [lindex $source_x 2] [expr {$y_source + $w / 2.0 + 0.22}]
-set drains {}
-foreach unit {1 2 3} {
-    set ux [lindex $source_x $unit]
-    set xs [strips $ux $source_unit]
-    lappend drains {*}[even $xs]
-    strap_strips [odd $xs] [expr {$y_source - 1.5}] ps$unit
-}
-strap_strips $drains [expr {$y_source + 1.5}] SP
-
-# Sink units, the same with the tap rail below
-set sink_master [master nmos $sink_unit]
-set sink_names {DUMMYNa MN1 MN2 MN3 DUMMYNb}
-set sink_x {}
-foreach name $sink_names index {-2 -1 0 1 2} {
-    set ux [expr {$index * $unit_pitch_n}]
-    place $name $sink_master $ux $y_sink
-    lappend sink_x $ux
-}
-set w [lindex $sink_unit 0]
-set n_rail_bottom [expr {$y_sink - $w / 2.0 - 1.3}]
-set n_rail_top [expr {$n_rail_bottom + 0.5}]
-set n_row_left [expr {[lindex $sink_x 0] - 21.5}]
-set n_row_right [expr {[lindex $sink_x end] + 21.5}]
-tap_rail p $n_row_left $n_row_right $n_rail_bottom $n_rail_top
+set source_x [unit_row {DUMMYPa MP1 MP2 MP3 DUMMYPb} pmos $source_unit $unit_pitch_p $y_source VDD 43.0 SOURCE_GATE ps pc]
+set sink_x [unit_row {DUMMYNa MN1 MN2 MN3 DUMMYNb} nmos $sink_unit $unit_pitch_n $y_sink VSS 21.5 SINK_GATE ns nc]
+lassign [rail_of $y_source $source_unit] p_rail_bottom p_rail_top
+lassign [rail_of $y_sink $sink_unit] n_rail_bottom n_rail_top
 rect metal1 [expr {$left_vss - 0.3}] $n_rail_bottom [expr {$right_vss + 0.3}] $n_rail_top
-label_at VSS metal1 [expr {$n_row_left + 1.0}] [expr {($n_rail_bottom + $n_rail_top) / 2.0}]
-tie_dummy [lindex $sink_x 0] $y_sink $sink_unit $n_rail_top
-tie_dummy [lindex $sink_x end] $y_sink $sink_unit $n_rail_top
-
-set first [strips [lindex $sink_x 1] $sink_unit]
-set last [strips [lindex $sink_x 3] $sink_unit]
-gate_bar [lindex $first 0] [lindex $last end] $y_sink $w
-label_at SINK_GATE metal1 [lindex $sink_x 2] [expr {$y_sink + $w / 2.0 + 0.22}]
-set drains {}
-foreach unit {1 2 3} {
-    set ux [lindex $sink_x $unit]
-    set xs [strips $ux $sink_unit]
-    lappend drains {*}[even $xs]
-    strap_strips [odd $xs] [expr {$y_sink - 1.5}] ns$unit
-}
-strap_strips $drains [expr {$y_sink + 1.5}] SN
 
 # R1 array: bars turned to run along x, R1 on the left and R2 on the right
 set resistor [magic::gencell_makecell sg13g2::rppd w 0.5 l 393.5 guard 0 bar 0 vias 0]
@@ -257,174 +240,177 @@ foreach bar $bars {
 set top_bar [expr {([llength $bars] - 1) * $bar_pitch}]
 rect metal2 [expr {$left_vdd - 0.15}] [expr {$bar_pitch * 2 - 0.15}] [expr {$left_vdd + 0.15}] [expr {$p_rail_bottom + 0.4}]
 vias $left_vdd [expr {$p_rail_bottom + 0.25}] 0 1
-set n_pairs_rail_bottom [expr {$y_n_pairs - 5.3}]
-set n_pairs_rail_top [expr {$n_pairs_rail_bottom + 0.5}]
+lassign [rail_of $y_n_cascodes $n_cascode] n_cascode_rail_bottom n_cascode_rail_top
 foreach column [list $left_vss $right_vss] {
-    rect metal2 [expr {$column - 0.15}] [expr {$n_pairs_rail_bottom}] [expr {$column + 0.15}] [expr {$top_bar + 0.15}]
+    rect metal2 [expr {$column - 0.15}] $n_cascode_rail_bottom [expr {$column + 0.15}] [expr {$top_bar + 0.15}]
     vias $column [expr {($n_rail_bottom + $n_rail_top) / 2.0}] 0 1
-    vias $column [expr {($n_pairs_rail_bottom + $n_pairs_rail_top) / 2.0}] 0 1
+    vias $column [expr {($n_cascode_rail_bottom + $n_cascode_rail_top) / 2.0}] 0 1
 }
 
-# Switch and cascode pairs. Each switch's drain meets its cascode's source by a short Metal2
-# bridge, and the outputs leave on Metal3 and Metal4 to columns at the right.
-set p_pairs {{MCP1 MSP1 VGN P_ONE XP1} {MCP2 MSP2 VGP P_ZERO XP2} {MCP3 MSP3 VDUMP1 P_DUMP XP3}}
-set n_pairs {{MCN1 MSN1 VGP N_ONE XN1} {MCN2 MSN2 VGN N_ZERO XN2} {MCN3 MSN3 VDUMP1 N_DUMP XN3}}
-set p_cascode_master [master pmos $p_cascode]
-set p_switch_master [master pmos $p_switch]
-set n_cascode_master [master nmos $n_cascode]
-set n_switch_master [master nmos $n_switch]
-set top_output_y [expr {$y_p_pairs + 6.0}]
-set bottom_output_y [expr {$y_n_pairs - 6.5}]
+# Output columns at the right, reached on Metal4
+set top_output_y [expr {$y_p_cascodes + 6.0}]
+set bottom_output_y [expr {$y_n_switches - 4.5}]
+set output_x [dict create VGP 208.0 VGN 209.0 VDUMP1 210.0]
 foreach net {VGP VGN VDUMP1} {
     set ox [dict get $output_x $net]
     rect metal3 [expr {$ox - 0.15}] [expr {$bottom_output_y - 1.8}] [expr {$ox + 0.15}] [expr {$top_output_y + 1.8}]
     label_at $net metal3 $ox [expr {$top_output_y + 1.6}]
 }
 
-proc switch_gate {x y w net} {
-    set gy [expr {$y + $w / 2.0 + 0.125}]
-    rect metal1 [expr {$x - 0.215}] [expr {$gy - 0.08}] [expr {$x + 0.215}] [expr {$gy + 0.32}]
-    via via1 $x [expr {$gy + 0.2}]
-    rect metal2 [expr {$x - 0.15}] [expr {$gy + 0.05}] [expr {$x + 0.15}] [expr {$gy + 0.6}]
-    label_at $net metal2 $x [expr {$gy + 0.4}]
-}
-
-# Metal1 from a switch's drain and source strips down below its diffusion, where the vias fit
-proc switch_drops {drain source y} {
-    rect metal1 [expr {$drain - 0.15}] [expr {$y - 1.7}] [expr {$drain + 0.15}] [expr {$y - 0.7}]
-    rect metal1 [expr {$source - 0.15}] [expr {$y - 2.25}] [expr {$source + 0.15}] [expr {$y - 0.7}]
-}
-
-set switch_sources {}
-set vdd_taps {}
-set index 0
-foreach pair $p_pairs {
-    lassign $pair cascode switch out gate node
-    set cx [expr {($index - 1) * $pair_pitch}]
-    set sx [expr {$cx + 4.1}]
-    place $cascode $p_cascode_master $cx $y_p_pairs
-    place $switch $p_switch_master $sx $y_p_pairs
-    set w [lindex $p_cascode 0]
-    set sw [lindex $p_switch 0]
-    set rail_bottom [expr {$y_p_pairs - $w / 2.0 - 1.3}]
-    set rail_top [expr {$rail_bottom + 0.5}]
-
-    # the cascode's well on its source, the switch's on VDD
-    rect nwell [expr {$cx - 1.44}] [expr {$rail_bottom - 0.4}] [expr {$cx + 1.44}] [expr {$y_p_pairs + $w / 2.0 + 0.31}]
-    tap_rail n [expr {$cx - 1.34}] [expr {$cx + 1.34}] $rail_bottom $rail_top
-    rect nwell [expr {$sx - 0.815}] [expr {$rail_bottom - 0.4}] [expr {$sx + 0.815}] [expr {$y_p_pairs + $sw / 2.0 + 0.6}]
-    tap_rail n [expr {$sx - 0.715}] [expr {$sx + 0.715}] $rail_bottom $rail_top
-    rect metal1 [expr {$sx - 0.15}] [expr {$rail_bottom - 1.35}] [expr {$sx + 0.15}] $rail_bottom
-    via via1 $sx [expr {$rail_bottom - 1.2}]
-    lappend vdd_taps $sx
-
-    # source strip down to its well tap and across to the switch's drain
-    lassign [strips $cx $p_cascode] d0 s1 d2
-    rect metal1 [expr {$s1 - 0.15}] $rail_top [expr {$s1 + 0.15}] [expr {$y_p_pairs - $w / 2.0 + 0.2}]
-    lassign [strips $sx $p_switch] switch_drain switch_source
-    set bridge_y [expr {$y_p_pairs - 1.55}]
-    switch_drops $switch_drain $switch_source $y_p_pairs
-    via via1 $s1 $bridge_y
-    via via1 $switch_drain $bridge_y
-    rect metal2 [expr {$s1 - 0.15}] [expr {$bridge_y - 0.15}] [expr {$switch_drain + 0.15}] [expr {$bridge_y + 0.15}]
-    label_at $node metal2 [expr {($s1 + $switch_drain) / 2.0}] $bridge_y
-
-    # drains to the output
-    strap_strips [list $d0 $d2] [expr {$y_p_pairs + 2.0}]
-    set output_y [expr {$top_output_y + 0.8 * $index}]
-    vias $s1 [expr {$y_p_pairs + 2.0}] 1 2
-    rect metal3 [expr {$s1 - 0.15}] [expr {$y_p_pairs + 1.85}] [expr {$s1 + 0.15}] [expr {$output_y + 0.15}]
-    vias $s1 $output_y 2 3
-    set ox [dict get $output_x $out]
-    rect metal4 [expr {$s1 - 0.15}] [expr {$output_y - 0.15}] [expr {$ox + 0.15}] [expr {$output_y + 0.15}]
-    vias $ox $output_y 2 3
-
-    # cascode gate bar up to the SOURCE_CASCODE line
-    gate_bar $d0 $d2 $y_p_pairs $w
-    rect metal1 [expr {$cx - 0.3}] [expr {$y_p_pairs + $w / 2.0 + 0.115}] [expr {$cx + 0.3}] [expr {$y_p_pairs + $w / 2.0 + 0.6}]
-    via via1 $cx [expr {$y_p_pairs + $w / 2.0 + 0.4}]
-
-    switch_gate $sx $y_p_pairs $sw $gate
-    via via1 $switch_source [expr {$y_p_pairs - 2.1}]
-    lappend switch_sources $switch_source
-    incr index
-}
-set w [lindex $p_cascode 0]
-set line_y [expr {$y_p_pairs + $w / 2.0 + 0.4}]
-rect metal2 [expr {-$pair_pitch - 0.3}] [expr {$line_y - 0.15}] [expr {$pair_pitch + 0.3}] [expr {$line_y + 0.15}]
-label_at SOURCE_CASCODE metal2 0 $line_y
-set sp_line_y [expr {$y_p_pairs - 2.1}]
-rect metal2 [expr {[lindex $switch_sources 0] - 0.15}] [expr {$sp_line_y - 0.15}] \
-    [expr {[lindex $switch_sources end] + 0.15}] [expr {$sp_line_y + 0.15}]
-
-# SP up from the units' strap to the switches' sources
-set sp_x [lindex $switch_sources 1]
-vias $sp_x $sp_line_y 1 2
-vias $sp_x [expr {$y_source + 1.5}] 1 2
-rect metal3 [expr {$sp_x - 0.15}] [expr {$y_source + 1.35}] [expr {$sp_x + 0.15}] [expr {$sp_line_y + 0.15}]
-
-# switch wells to VDD, through a strap and a column down to the units' tap rail
-set strap_y [expr {$y_p_pairs - [lindex $p_cascode 0] / 2.0 - 2.5}]
-set vdd_x [expr {-$pair_pitch - 2.5}]
-rect metal2 [expr {$vdd_x - 0.15}] [expr {$strap_y - 0.15}] [expr {[lindex $vdd_taps end] + 0.15}] [expr {$strap_y + 0.15}]
-vias $vdd_x $strap_y 1 2
-vias $vdd_x [expr {($p_rail_bottom + $p_rail_top) / 2.0}] 0 2
-rect metal3 [expr {$vdd_x - 0.15}] [expr {$p_rail_bottom}] [expr {$vdd_x + 0.15}] [expr {$strap_y + 0.15}]
-
-set switch_sources {}
-set index 0
-set w [lindex $n_cascode 0]
-set rail_bottom [expr {$y_n_pairs - $w / 2.0 - 1.3}]
-set rail_top [expr {$rail_bottom + 0.5}]
-tap_rail p [expr {-$pair_pitch - 2.4}] [expr {$pair_pitch + 3.9}] $rail_bottom $rail_top
-rect metal1 [expr {$left_vss - 0.3}] $rail_bottom [expr {$right_vss + 0.3}] $rail_top
-foreach pair $n_pairs {
-    lassign $pair cascode switch out gate node
-    set cx [expr {($index - 1) * $pair_pitch}]
-    set sx [expr {$cx + 3.325}]
-    place $cascode $n_cascode_master $cx $y_n_pairs
-    place $switch $n_switch_master $sx $y_n_pairs
-    set sw [lindex $n_switch 0]
-
-    # sources joined over the middle drain, the outer one bridged to the switch's drain
-    lassign [strips $cx $n_cascode] d0 s1 d2 s3
-    lassign [strips $sx $n_switch] switch_drain switch_source
-    strap_strips [list $s1 $s3] $y_n_pairs
-    switch_drops $switch_drain $switch_source $y_n_pairs
-    set bridge_y [expr {$y_n_pairs - 1.55}]
-    rect metal1 [expr {$s3 - 0.15}] [expr {$bridge_y - 0.15}] [expr {$switch_drain + 0.15}] [expr {$bridge_y + 0.15}]
-    label_at $node metal2 [expr {($s1 + $s3) / 2.0}] $y_n_pairs
-
-    # drains to the output
-    strap_strips [list $d0 $d2] [expr {$y_n_pairs + 2.0}]
-    set output_y [expr {$bottom_output_y - 0.8 * $index}]
-    set ox [expr {($d0 + $s1) / 2.0}]
-    vias $ox [expr {$y_n_pairs + 2.0}] 1 2
-    rect metal3 [expr {$ox - 0.15}] [expr {$output_y - 0.15}] [expr {$ox + 0.15}] [expr {$y_n_pairs + 2.15}]
-    vias $ox $output_y 2 3
-    set column [dict get $output_x $out]
-    rect metal4 [expr {$ox - 0.15}] [expr {$output_y - 0.15}] [expr {$column + 0.15}] [expr {$output_y + 0.15}]
+# Metal3 from a strip's via at y to an output line at output_y, and along Metal4 to its column
+proc to_output {x y output_y net} {
+    global output_x
+    vias $x $y 0 2
+    rect metal3 [expr {$x - 0.15}] [expr {min($y, $output_y) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $output_y) + 0.15}]
+    vias $x $output_y 2 3
+    set column [dict get $output_x $net]
+    rect metal4 [expr {$x - 0.15}] [expr {$output_y - 0.15}] [expr {$column + 0.15}] [expr {$output_y + 0.15}]
     vias $column $output_y 2 3
+}
 
-    gate_bar $d0 $s3 $y_n_pairs $w
-    rect metal1 [expr {$cx - 0.3}] [expr {$y_n_pairs + $w / 2.0 + 0.115}] [expr {$cx + 0.3}] [expr {$y_n_pairs + $w / 2.0 + 0.6}]
-    via via1 $cx [expr {$y_n_pairs + $w / 2.0 + 0.4}]
+# Cascodes, one over or under each unit, each reached from its unit's drain strap on Metal3. Gate
+# bars go to the cascode line and drains to the common line. The P cascodes stand over the source
+# units, each in a well on its own source, which is tied to its tap.
+set w [lindex $p_cascode 0]
+set y $y_p_cascodes
+lassign [rail_of $y $p_cascode] rail_bottom rail_top
+set rail_y [expr {($rail_bottom + $rail_top) / 2.0}]
+set sp_y [expr {$y + 0.5}]
+set source_cascode_y [expr {$y + 3.8}]
+set drains {}
+foreach unit {1 2 3} {
+    set cx [lindex $source_x $unit]
+    place MCP$unit [master pmos $p_cascode] $cx $y
+    rect nwell [expr {$cx - 1.44}] [expr {$rail_bottom - 0.4}] [expr {$cx + 1.44}] [expr {$y + $w / 2.0 + 0.31}]
+    tap_rail n [expr {$cx - 1.34}] [expr {$cx + 1.34}] $rail_bottom $rail_top
+    lassign [strips $cx $p_cascode] d0 s1 d2
+    rect metal1 [expr {$s1 - 0.15}] $rail_top [expr {$s1 + 0.15}] [expr {$y - $w / 2.0 + 0.2}]
+    lappend drains $d0 $d2
 
-    switch_gate $sx $y_n_pairs $sw $gate
-    via via1 $switch_source [expr {$y_n_pairs - 2.1}]
-    lappend switch_sources $switch_source
+    # the unit's drain strap up to the tap
+    set strap_y [expr {$y_source + 1.5}]
+    vias $s1 $strap_y 1 2
+    vias $s1 $rail_y 0 2
+    rect metal3 [expr {$s1 - 0.15}] [expr {$strap_y - 0.15}] [expr {$s1 + 0.15}] [expr {$rail_y + 0.15}]
+
+    gate_bar $d0 $d2 $y $w
+    rect metal1 [expr {$cx - 0.3}] [expr {$y + $w / 2.0 + 0.115}] [expr {$cx + 0.3}] [expr {$source_cascode_y + 0.15}]
+    via via1 $cx $source_cascode_y
+}
+rect metal2 [expr {[lindex $source_x 1] - 0.3}] [expr {$source_cascode_y - 0.15}] \
+    [expr {[lindex $source_x 3] + 0.3}] [expr {$source_cascode_y + 0.15}]
+label_at SOURCE_CASCODE metal2 [lindex $source_x 2] $source_cascode_y
+
+# N cascodes under the sink units, on a VSS tap rail that runs out to the supply columns
+set w [lindex $n_cascode 0]
+set y $y_n_cascodes
+set sn_y [expr {$y - 0.75}]
+set source_y [expr {$y + 0.45}]
+set sink_cascode_y [expr {$y + $w / 2.0 + 0.4}]
+set n_cascode_x {}
+foreach unit {1 2 3} {
+    set ux [lindex $sink_x $unit]
+    set cx [lindex [strips $ux $sink_unit] 0]
+    lappend n_cascode_x $cx
+    place MCN$unit [master nmos $n_cascode] $cx $y
+    lassign [strips $cx $n_cascode] d0 s1 d2
+    lappend drains_n $d0 $d2
+
+    # the unit's outer drain strip down to the cascode's source
+    set strap_y [expr {$y_sink + 1.5}]
+    vias $s1 $strap_y 1 2
+    vias $s1 $source_y 0 2
+    rect metal3 [expr {$s1 - 0.15}] [expr {$source_y - 0.15}] [expr {$s1 + 0.15}] [expr {$strap_y + 0.15}]
+
+    gate_bar $d0 $d2 $y $w
+    rect metal1 [expr {$cx - 0.3}] [expr {$y + $w / 2.0 + 0.115}] [expr {$cx + 0.3}] [expr {$y + $w / 2.0 + 0.6}]
+    via via1 $cx $sink_cascode_y
+}
+tap_rail p [expr {[lindex $n_cascode_x 0] - 1.6}] [expr {[lindex $n_cascode_x end] + 1.6}] $n_cascode_rail_bottom $n_cascode_rail_top
+rect metal1 [expr {$left_vss - 0.3}] $n_cascode_rail_bottom [expr {$right_vss + 0.3}] $n_cascode_rail_top
+rect metal2 [expr {[lindex $n_cascode_x 0] - 0.3}] [expr {$sink_cascode_y - 0.15}] \
+    [expr {[lindex $n_cascode_x end] + 0.3}] [expr {$sink_cascode_y + 0.15}]
+label_at SINK_CASCODE metal2 [lindex $n_cascode_x 1] $sink_cascode_y
+
+# Switches, three PMOS in one well on the common node for each side. The P side has its gates
+# below, the N side above, and Metal4 joins each gate pair down the middle. Strips tied to the
+# common node run to the well's tap on the side away from the gates.
+proc switch_group {prefix y side common_strip outputs gates} {
+    global switch switch_x
+    set gate_side [expr {$side eq "top" ? 1 : -1}]
+    set far [expr {-$gate_side}]
+    set master [master pmos $switch $side]
+    set rail_near [expr {$y + $far * 2.8}]
+    set rail_far [expr {$y + $far * 3.3}]
+    set left [expr {[lindex $switch_x 0] - 0.715}]
+    set right [expr {[lindex $switch_x end] + 0.715}]
+    rect nwell [expr {$left - 0.1}] [expr {$rail_far + $far * 0.4}] [expr {$right + 0.1}] [expr {$y + $gate_side * 2.75}]
+    tap_rail n $left $right [expr {min($rail_near, $rail_far)}] [expr {max($rail_near, $rail_far)}]
+    set gate_vias {}
+    foreach x $switch_x index {1 2 3} out $outputs gate $gates {
+        place $prefix$index $master $x $y
+        set xs [strips $x $switch]
+        set tied [lindex $xs $common_strip]
+        set free [lindex $xs [expr {1 - $common_strip}]]
+        rect metal1 [expr {$tied - 0.15}] [expr {$y + $far * 1.9}] [expr {$tied + 0.15}] $rail_near
+        lappend gate_vias [list $x [switch_gate $x $y $gate_side $gate]]
+        lappend ends [list $free $out]
+    }
+    return [list $gate_vias $ends [expr {($rail_near + $rail_far) / 2.0}]]
+}
+
+# Gate contact up or down to a Metal2 stub and a stack to Metal4, whose height is returned
+proc switch_gate {x y side net} {
+    set gy [expr {$y + $side * 2.125}]
+    rect metal1 [expr {$x - 0.215}] [expr {$gy - $side * 0.08}] [expr {$x + 0.215}] [expr {$gy + $side * 0.32}]
+    via via1 $x [expr {$gy + $side * 0.2}]
+    rect metal2 [expr {$x - 0.15}] [expr {$gy + $side * 0.05}] [expr {$x + 0.15}] [expr {$gy + $side * 0.8}]
+    label_at $net metal2 $x [expr {$gy + $side * 0.2}]
+    set stack_y [expr {$gy + $side * 0.6}]
+    vias $x $stack_y 1 3
+    return $stack_y
+}
+
+# P switches beside the P cascodes: SP on the sources, drains up to the outputs
+lassign [switch_group MSP $y_p_cascodes bottom 1 {VGN VGP VDUMP1} {P_ONE P_ZERO P_DUMP}] p_gates p_ends
+set index 0
+foreach end $p_ends {
+    lassign $end x net
+    to_output $x [expr {$y_p_cascodes + 1.2}] [expr {$top_output_y + 0.8 * $index}] $net
     incr index
 }
-set line_y [expr {$y_n_pairs + $w / 2.0 + 0.4}]
-rect metal2 [expr {-$pair_pitch - 0.3}] [expr {$line_y - 0.15}] [expr {$pair_pitch + 0.3}] [expr {$line_y + 0.15}]
-label_at SINK_CASCODE metal2 0 $line_y
-set sn_line_y [expr {$y_n_pairs - 2.1}]
-rect metal2 [expr {[lindex $switch_sources 0] - 0.15}] [expr {$sn_line_y - 0.15}] \
-    [expr {[lindex $switch_sources end] + 0.15}] [expr {$sn_line_y + 0.15}]
-set sn_x [lindex $switch_sources 1]
-vias $sn_x $sn_line_y 1 2
-vias $sn_x [expr {$y_sink + 1.5}] 1 2
-rect metal3 [expr {$sn_x - 0.15}] [expr {$sn_line_y - 0.15}] [expr {$sn_x + 0.15}] [expr {$y_sink + 1.65}]
+set sources {}
+foreach x $switch_x {
+    lappend sources [lindex [strips $x $switch] 1]
+}
+strap_strips [concat $drains $sources] $sp_y SP
+
+# N switches under the N cascodes: SN on the drains through the well's tap, sources down to the outputs
+lassign [switch_group MSN $y_n_switches top 0 {VGP VGN VDUMP1} {P_ONE P_ZERO P_DUMP}] n_gates n_ends tap_y
+set index 0
+foreach end $n_ends {
+    lassign $end x net
+    to_output $x [expr {$y_n_switches - 1.2}] [expr {$bottom_output_y - 0.8 * $index}] $net
+    incr index
+}
+strap_strips $drains_n $sn_y SN
+set sn_x [expr {[lindex $switch_x end] + 1.2}]
+rect metal1 [expr {[lindex $switch_x end] + 0.5}] [expr {$tap_y - 0.25}] [expr {$sn_x + 0.15}] [expr {$tap_y + 0.25}]
+via via1 $sn_x $tap_y
+rect metal2 [expr {$sn_x - 0.15}] [expr {$tap_y - 0.15}] [expr {$sn_x + 0.15}] [expr {$sn_y + 0.15}]
+
+# gate pairs joined on Metal4
+foreach top $p_gates bottom $n_gates {
+    lassign $top x y1
+    lassign $bottom x y2
+    rect metal4 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+}
+
+# The N drives reach no device, since every switch takes a P drive, but stay ports of the cell
+foreach net {N_DUMP N_ONE N_ZERO} x {30.0 31.0 32.0} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y_n_switches - 0.3}] [expr {$x + 0.15}] [expr {$y_n_switches + 0.3}]
+    label_at $net metal2 $x $y_n_switches
+}
 
 finish {VGP VGN VDUMP1 P_DUMP P_ONE P_ZERO N_DUMP N_ONE N_ZERO SOURCE_GATE SOURCE_CASCODE SINK_GATE SINK_CASCODE VDD VSS}
 
