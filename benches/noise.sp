@@ -123,25 +123,29 @@ if abs(i(VDACDUMP)) > 1n
 end
 print i_source i_sink i_ref
 
-* every DAC1 unit and bit-1 cascode saturated, its Vds from its nets against the Vdsat of the bias
-* cell's device of the same size and density (the sink replica's bounds the N cascode)
+* every DAC1 unit and cascode saturated, its Vds from its nets against the Vdsat of the bias cell's
+* device of the same size and density (the sink replica has the N cascode's current over W/L)
 let unit_p = @n.xbias.xmu1.nsg13_lv_pmos[vdss]
 let cascode_p = @n.xbias.xmc0.nsg13_lv_pmos[vdss]
 let unit_n = @n.xbias.xmr.nsg13_lv_nmos[vdss]
-let dac1_margin = vector(8)
-let dac1_margin[0] = v(xdac1.ps1) - v(xdac1.sp) - unit_p
-let dac1_margin[1] = v(xdac1.ps2) - v(xdac1.sp) - unit_p
-let dac1_margin[2] = v(xdac1.ps3) - v(xdac1.sp) - unit_p
-let dac1_margin[3] = v(xdac1.sn) - v(xdac1.ns1) - unit_n
-let dac1_margin[4] = v(xdac1.sn) - v(xdac1.ns2) - unit_n
-let dac1_margin[5] = v(xdac1.sn) - v(xdac1.ns3) - unit_n
-let dac1_margin[6] = v(xdac1.xp1) - v(dac_gn) - cascode_p
-let dac1_margin[7] = v(dac_gp) - v(xdac1.xn1) - unit_n
+let dac1_margin = vector(12)
+let dac1_margin[0] = v(xdac1.ps1) - v(xdac1.pc1) - unit_p
+let dac1_margin[1] = v(xdac1.ps2) - v(xdac1.pc2) - unit_p
+let dac1_margin[2] = v(xdac1.ps3) - v(xdac1.pc3) - unit_p
+let dac1_margin[3] = v(xdac1.nc1) - v(xdac1.ns1) - unit_n
+let dac1_margin[4] = v(xdac1.nc2) - v(xdac1.ns2) - unit_n
+let dac1_margin[5] = v(xdac1.nc3) - v(xdac1.ns3) - unit_n
+let dac1_margin[6] = v(xdac1.pc1) - v(xdac1.sp) - cascode_p
+let dac1_margin[7] = v(xdac1.pc2) - v(xdac1.sp) - cascode_p
+let dac1_margin[8] = v(xdac1.pc3) - v(xdac1.sp) - cascode_p
+let dac1_margin[9] = v(xdac1.sn) - v(xdac1.nc1) - unit_n
+let dac1_margin[10] = v(xdac1.sn) - v(xdac1.nc2) - unit_n
+let dac1_margin[11] = v(xdac1.sn) - v(xdac1.nc3) - unit_n
 let dac1_margin_mv = 1e3 * vecmin(dac1_margin)
 echo DAC1 smallest margin $&dac1_margin_mv mV
 if dac1_margin_mv < 0
   let ok = 0
-  echo "check failed: a DAC1 unit or bit-1 cascode is not saturated"
+  echo "check failed: a DAC1 unit or cascode is not saturated"
 end
 foreach device n.xint1.xota.xm1.nsg13_lv_nmos n.xint1.xota.xm2.nsg13_lv_nmos n.xint1.xota.xm3.nsg13_lv_nmos n.xint1.xota.xm4.nsg13_lv_pmos n.xint1.xota.xm5.nsg13_lv_pmos n.xint1.xota.xm6.nsg13_lv_pmos n.xint1.xota.xm7.nsg13_lv_pmos n.xint1.xota.xm8.nsg13_lv_pmos n.xint1.xota.xm9.nsg13_lv_pmos n.xint1.xota.xm10.nsg13_lv_nmos n.xint1.xota.xm11.nsg13_lv_nmos n.xint1.xota.xm12.nsg13_lv_nmos n.xint1.xota.xm13.nsg13_lv_nmos n.xint1.xota.xm14.nsg13_lv_nmos
   let margin = @{$device}[vds] - @{$device}[vdss]
