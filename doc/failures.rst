@@ -179,7 +179,7 @@ Turned narrow devices in DAC2
 
 DAC1 pulse step set by the bench's drive
    With the new DAC1 (degenerated units, 16u/0.5u and 24u/1u cascodes, 2u switches) the ``pulse`` bench gives 0.121% (tt), 0.118% (ss_cold) and 0.222% (ff_hot) on the schematic, and 0.140, 0.134 and 0.228% extracted. With ideal bias lines the schematic still gives 0.183% at ff_hot. The bench drives the switches itself, 2 ns make-before-break through 1 kΩ with 1 ns edges. In a scratch deck in which harquen_bias and harquen_dacdrv (schematics) bias and drive the same DAC1, the step at ff_hot is 0.061% on the schematic and 0.063% extracted, so the layout adds little. The bench differs from that deck in its drive (the driver's own make-before-break overlap is 1.75 to 2.2 ns on ``dac_isi``, close to the bench's 2 ns, so its edges rather than its overlap) and in its VDUMP1, held ideally at 0.6 V, and one of these sets the miss. The analog configuration of DAC1 cannot hold the driver, because a row whose bench holds a cell with no layout fails, so the row stays unmet until the driver is drawn or the bench's drive follows the driver's edges.
-   That reading was wrong. With DAC1 rewired so that no node floats (below), the same bench with the same drives gives 0.0005%, so the floating switch nodes set the miss, and the scratch deck with the real driver had hidden it by chance of its edges.
+   That reading was wrong. With DAC1 rewired so that no node floats (below), the same bench with the same drives gives 0.0005%, so the floating switch nodes set the miss. Why the scratch deck with the real driver gave less (0.061%) was not found.
 
 Pulse-charge steps near their limit once the DACs were drawn
    The degenerated DAC1 units need larger cascodes, and DAC2's cascodes went from 0.3u to 0.6u to keep DAC2 saturated. Both put more capacitance on the node between each switch and its cascode, which floats while its branch is idle and sinks by an amount that depends on how long the branch has been idle, so the charge that refills it at the next pulse depends on the previous bit. On ``dac_isi`` with the drawn cells extracted, DAC1's step is 0.049% (tt), 0.094% (ss_cold) and 0.093% (ff_hot), and DAC2's 0.098%, 0.106% and 0.089%, against 0.1% and against 0.090% and 0.058% at worst on the schematic. DAC2's row is missed at ss_cold and stands on the pending list. A DAC whose switch nodes never float is the fix we will take next.
