@@ -70,13 +70,13 @@ Blocks
    * - ``harquen_quantizer``
      - StrongARM latch with a 3u/2u input pair, two inverters per side and a NAND SR latch. It evaluates while CKQ is high.
    * - ``harquen_dac1``
-     - PMOS source and NMOS sink of 3 µA, each of three separate units above their own R1 unit, on the bias cell's gate and cascode lines, with three branches of a switch below a cascode, to VGP, VGN and VDUMP1.
+     - PMOS source and NMOS sink of 3 µA, each of three separate units above their own R1 unit, on the bias cell's gate and cascode lines. Each unit drives a cascode of its own, which conducts all the time, the cascode drains of a side join at SP or SN, and three PMOS switches per side go from there to VGP, VGN and VDUMP1. The N drives reach no device of DAC1.
    * - ``harquen_dac2``
      - The same structure at 0.43 µA, its widths trimmed at tt to the measured Gm, with minimum-size switches and 0.6u/0.3u cascodes. Its PMOS source pushes into INT2's NMOS cascode sources and its NMOS sink pulls from INT2's PMOS cascode sources, and each dumps into a replica node of its own. Each cascode gate comes from a self-biased (Sooch) stack: a diode replica of the cascode on a long device in triode. With this stack the switch node follows the current source's Vdsat, which grows with temperature, where the former stack of two diodes fell with temperature and left no room at one corner or the other.
    * - ``harquen_dacdrv``
      - Clock buffer, CKQ for the quantizer, a latch that takes the bit only while the pulse switches are off, and make-before-break drives for both DACs (about 2 ns of overlap on every edge).
 
-The DAC switches sit below a cascode in every branch, so the node between source and switch is pinned by the cascode gate whatever the destination does. With the small DAC1 units of the first cut this kept the pulse charge after a 1 and after a 0 within 0.03% on the ``dac_isi`` bench. The degenerated DAC1 units of the reference chain below raise DAC1's figure to 0.09% at ff_hot, and DAC2's wider cascodes put its figure at 0.06% or less (schematic, all three corners).
+In the first cut every DAC branch had its switch below a cascode of its own. The node between them floats while its branch is idle and sinks by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. With the degenerated DAC1 units and their larger cascodes this put DAC1's pulse-charge step at 0.094% (ss_cold, extracted). DAC1 now keeps its cascodes conducting and switches at its outputs, so that no node floats in any phase, and its step on ``dac_isi`` is -0.0045% (tt), -0.0038% (ss_cold) and -0.0144% (ff_hot) with the drawn cells extracted. The switches sit at about 0.6 V, where an NMOS with its bulk at VSS has too little overdrive at ss_cold (115 mV of drop at 3 µA for 2u), so the sink side's switches are PMOS too, on the P drives, each side's three in one well on its common node. They drop 14 mV at ss_cold.
 
 Bias and DAC1 reference chain
 -----------------------------
@@ -206,7 +206,7 @@ The bias cell and DAC1 together draw 17.6 µA at tt against the landed 15.35 µA
 Headroom
 ~~~~~~~~
 
-The tight stacks are the DAC1 source branch (R1, unit, switch and cascode between VDD and 0.6 V, which leaves 0.28 V for three devices at ss_cold) and, at ff_hot, the folded cascode's output branch and the N master under its cascode. ``bias_loop`` prints the smallest Vds - Vdsat over every bias device meant to be saturated (the start-up devices are not), and ``dac1_saturation`` the smallest over the DAC1 units all the time and over each cascode while it conducts, through a bit-1 pulse, the dump and a bit-0 pulse.
+The tight stacks are the DAC1 source branch (R1, unit, cascode and switch between VDD and 0.6 V, which leaves 0.28 V for three devices at ss_cold) and, at ff_hot, the folded cascode's output branch and the N master under its cascode. ``bias_loop`` prints the smallest Vds - Vdsat over every bias device meant to be saturated (the start-up devices are not), and ``dac1_saturation`` the smallest over the DAC1 units and cascodes in the settled parts of a bit-1 pulse, the dump and a bit-0 pulse (59.4, 32.3 and 54.7 mV at tt, ss_cold and ff_hot, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ The tight stacks are the DAC1 source branch (R1, unit, switch and cascode betwee
      - +0.076
      - +0.090
 
-The DAC1 pulse charge step is within the specification's 0.1% on the schematic, but with little room at ff_hot, against 0.006% for the landed DAC1 with its small units. The shared drain node of the three source units now carries the drains of three fingered 64u/10u devices and rises by 45 mV at ff_hot while the branches change over (``dac_isi``, ``dac1_sp_rise_mv``), and the idle branches' switch-to-cascode nodes keep a voltage that depends on the last bit. Extraction will add capacitance to both, so this figure must be rerun on the drawn cell, and a bleed that pins every idle branch node, or one cascode per side above the switches, is the fix to try first if it moves.
+The DAC1 pulse charge step is within the specification's 0.1% on the schematic, but with little room at ff_hot, against 0.006% for the landed DAC1 with its small units. The shared drain node of the three source units now carries the drains of three fingered 64u/10u devices and rises by 45 mV at ff_hot while the branches change over (``dac_isi``, ``dac1_sp_rise_mv``), and the idle branches' switch-to-cascode nodes keep a voltage that depends on the last bit. Extraction added capacitance to both and took the step to 0.094% at ss_cold, and the rewired DAC1 above, with cascodes that always conduct and switches at its outputs, takes it below 0.015% at every corner (extracted).
 
 The density of VBP and VBN against the landed cell was checked on a scratch operating point, with a copy of every slave geometry of OTA1, INT2 and DAC2 at 0.4 V of Vds on each cell's lines (schematic, no DAC load on the landed cell). VBN slaves carry -0.23% (tt), -0.51% (ss_cold) and -1.19% (ff_hot) against the landed cell, and VBP slaves +0.43%, -2.01% and +1.70%. The VBP diode works at its own Vsg of 0.5 to 0.7 V of Vds where the landed pass device worked near 0.35 V, which is most of the VBP figure at ss_cold.
 
@@ -373,7 +373,7 @@ The quantizer's row is mirrored about the tail device MN0. The P-side devices (M
 
 DAC1 is drawn in three bands. The three source units (64u/10u, eight fingers of 8 µm) stand in a row between two dummies of their size, the three sink units (40u/10u, four fingers) likewise in a row lower down, and both rows are centred on one vertical axis. Between them lies the R1 array: eight rppd bars of w = 0.5 µm and l = 393.5 µm, turned to run along x at a pitch of 2 µm, in the order dummy, P1, N1, N2, P2, P3, N3, dummy from the top. Every bar spans the whole array, so a gradient along x reaches every unit's resistor alike, and along y the centroids of the source bars and of the sink bars each lie a sixth of a pitch from the array's middle. Each unit's source node (ps1 to ps3, ns1 to ns3) runs on Metal2 along a channel between its row and the array to a column at the array's right end, VDD and VSS reach the bars' left ends on Metal2 columns, and the dummy bars are tied to VSS at both ends. Magic writes rppd without EXTBlock, so ``layout/extblock.py`` adds it over each bar's pSD once the GDS is written.
 
-The switch and cascode pairs of DAC1 stand in rows of their own, the P pairs above the source units and the N pairs below the sink units. Each P cascode (16u/0.5u, two fingers) has its source on its middle strip, in an n-well of its own tied to that strip, and its switch stands in a VDD well 1.8 µm away, the kit's least spacing between wells of different nets. The node between them (XP1 to XP3) is that strip and a Metal2 bridge of about 4 µm. Each N cascode (24u/1u, three fingers) has its switch 0.7 µm to its right, whose drain meets the outer source strip on Metal1, and a Metal2 strap picks up the inner source strip (XN1 to XN3). SP and SN run on Metal3 from the units' drain straps to the switches' sources, and the outputs VGP, VGN and VDUMP1 leave both pair rows on Metal4 for Metal3 columns at the right, so the long wires are on SP, SN, the outputs and the gate lines. The cell is wide because of the 393.5 µm bars.
+Each DAC1 cascode stands over its source unit or under its sink unit and is fed from the unit's drain strap on Metal3. The P cascodes (5.33u/0.5u, two fingers) sit in wells of their own on their sources (pc1 to pc3), and the N cascodes (4u/1u, two fingers) on a VSS tap rail under the sink row. The three P switches stand in one well on SP beside the P cascodes, the three sink-side switches in one well on SN under the N cascodes, and Metal4 joins each pair of gates that takes one P drive. The outputs VGP, VGN and VDUMP1 run on Metal4 to Metal3 columns at the right. The N drives stay ports of the cell as small labelled pads, since no device of DAC1 takes them. Both unit rows are drawn by one procedure of the script. The cell is wide because of the 393.5 µm bars.
 
 DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) are single devices in the schematic, so each stands alone between its dummies, at the end of its row next to the switches. MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) are drawn flat rather than turned, and MBP1 sits in an n-well of its own on its source MP_REF. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode, so that the node between them is a short Metal1 bridge. The capacitance of these nodes and of SP and SN sets DAC2's pulse step. The device sizes are variables at the top of each DAC script.
 
@@ -395,9 +395,9 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
      - 211 fF
      - ``decide``, ±1 mV at 0.6 V: 4.21 ns (tt), 6.96 ns (ss_cold), 3.37 ns (ff_hot), at most 100 ns (1.25 ns at tt)
    * - ``harquen_dac1``
-     - 32041 µm²
-     - 1129 fF
-     - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.140% (tt), 0.134% (ss_cold), 0.228% (ff_hot), within ±0.1%, missed (0.121, 0.118, 0.222%)
+     - 33338 µm²
+     - 1144 fF
+     - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.00051% (tt), 0.00052% (ss_cold), 0.00046% (ff_hot), within ±0.1%, met
    * - ``harquen_dac2``
      - 2291 µm²
      - 140 fF
@@ -407,7 +407,7 @@ The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from
 
 In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.00 ns against 1.04 ns, draws 0.83 µA against 0.26 µA and kicks back 4.95 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
 
-Magic's extraction rules for this kit give an n-well no capacitance to the substrate, so the wells of the DAC PMOS cascodes, which sit on the switch nodes XP1 to XP3 and on DAC2's DHR, carry less capacitance in the extracted netlists than in silicon.
+Magic's extraction rules for this kit give an n-well no capacitance to the substrate, so the wells of DAC1's switches (on SP and SN) and cascodes (on pc1 to pc3), and DAC2's PMOS wells, carry less capacitance in the extracted netlists than in silicon.
 
 With all three drawn cells extracted and the rest on the schematic (the clean-clone CI run of 172cff8, and two reruns at the default truncation tolerance), ``loop_pos`` gives a bit-mean error of -0.0020 FS at tt, -0.0005 FS at ss_cold and -0.0015 FS at ff_hot, and 55.9 µW at tt. ``loop_neg`` gives +0.0039 FS at tt, +0.0029 FS at ss_cold and +0.0044 FS at ff_hot.
 
