@@ -21,19 +21,17 @@ set dump_source {1.2 10}
 set dump_p_follower {2 1}
 
 # Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that
-# the row stays short. Each NMOS switch sits right of its cascode, so that the node between
-# them is a short Metal1 bridge.
+# the row stays short. The switches of the P half are NMOS and those of the N half PMOS, so
+# each sits on the rail of its own type.
 set nmos_long [concat [list \
     MRL1 nmos {*}$dump_sink DLR VBN VSS \
     MBN1 nmos {*}$n_slave VCP VBN VSS] \
     [array_row N nmos $sink $sink_units SN VBN VSS]]
 set nmos_short [list \
-    MCN1 nmos {*}$cascode DHP VCN XN1 \
-    MSN1 nmos {*}$switch XN1 N_ONE SN \
-    MCN2 nmos {*}$cascode DHN VCN XN2 \
-    MSN2 nmos {*}$switch XN2 N_ZERO SN \
-    MCN3 nmos {*}$cascode DHR VCN XN3 \
-    MSN3 nmos {*}$switch XN3 N_DUMP SN \
+    MCN nmos {*}$cascode SWN VCN SN \
+    MSP1 nmos {*}$switch SWP N_ONE DLN \
+    MSP2 nmos {*}$switch SWP N_ZERO DLP \
+    MSP3 nmos {*}$switch SWP N_DUMP DLR \
     MRL2 nmos {*}$dump_follower VDD VCN DLR \
     MBR2 nmos {*}$n_replica VCN VCN MN_REF \
     MBD3 nmos {*}$n_triode MN_REF VCN VSS]
@@ -41,24 +39,23 @@ set pmos_long [concat [list \
     MBP2 pmos {*}$p_slave VCN VBP VDD \
     MRH1 pmos {*}$dump_source DHR VBP VDD] \
     [array_row P pmos $source $source_units SP VBP VDD]]
+set pmos_short [list \
+    MSN1 pmos {*}$switch SWN P_ONE DHP \
+    MSN2 pmos {*}$switch SWN P_ZERO DHN \
+    MSN3 pmos {*}$switch SWN P_DUMP DHR \
+    MBP3 pmos {*}$p_degeneration MP_REF VCP VDD]
 
-# The PMOS cascodes and the high dump follower sit in wells of their own, tied to their
-# sources. Each switch stands in a VDD well of its own right of its cascode, so that the
-# node between them is a short Metal1 bridge.
-set switch_cascode_pairs [list \
-    [list MCP1 pmos {*}$cascode DLN VCP XP1] [list MSP1 pmos {*}$switch XP1 P_ONE SP] \
-    [list MCP2 pmos {*}$cascode DLP VCP XP2] [list MSP2 pmos {*}$switch XP2 P_ZERO SP] \
-    [list MCP3 pmos {*}$cascode DLR VCP XP3] [list MSP3 pmos {*}$switch XP3 P_DUMP SP]]
+# The PMOS cascode, the high dump follower and the VCP diode sit in wells of their own, tied
+# to their sources
+set p_cascode [list MCP pmos {*}$cascode SWP VCP SP]
 set high_follower [list MRH2 pmos {*}$dump_p_follower VSS VCP DHR]
 set p_replica [list MBP1 pmos {*}$p_diode VCP VCP MP_REF]
-set p_degeneration_device [list MBP3 pmos {*}$p_degeneration MP_REF VCP VDD]
 
 # Tracks run just above the short devices, and the turned devices reach them from above.
 # The cascode gate lines run farthest from the switch drives and the dump nodes, with the
 # supplies between.
-set tracks {SP SN P_ONE P_ZERO P_DUMP N_ONE N_ZERO N_DUMP DLP DLN DHP DHN DLR DHR VDD VSS
+set tracks {SP SN P_ONE P_ZERO P_DUMP N_ONE N_ZERO N_DUMP SWP SWN DLP DLN DHP DHN DLR DHR VDD VSS
     VBP VBN MN_REF MP_REF VCN VCP}
-set local {XN1 XN2 XN3 XP1 XP2 XP3}
 set ports {DLP DLN DHP DHN P_DUMP P_ONE P_ZERO N_DUMP N_ONE N_ZERO VBP VBN VDD VSS}
 set gap 0.7
 set section_gap 2.0
@@ -71,23 +68,18 @@ rect metal1 $nmos_start $rail_bottom $nmos_end $rail_top
 set x [expr {$x + $section_gap}]
 lassign [group VDD turned $pmos_long] pmos_start pmos_end
 set taps [list [expr {($pmos_start + $pmos_end) / 2.0}]]
-foreach {cascode_device switch_device} $switch_cascode_pairs {
-    set x [expr {$x + $well_gap - $gap}]
-    group [lindex $cascode_device 6] plain $cascode_device
-    set x [expr {$x + $well_gap - $gap}]
-    lassign [group VDD plain $switch_device] start end
-    lappend taps [expr {($start + $end) / 2.0}]
-}
 set x [expr {$x + $well_gap - $gap}]
-lassign [group VDD plain $p_degeneration_device] start end
+lassign [group VDD plain $pmos_short] start end
 lappend taps [expr {($start + $end) / 2.0}]
 strap $taps
+set x [expr {$x + $well_gap - $gap}]
+group SP plain $p_cascode
 set x [expr {$x + $well_gap - $gap}]
 group DHR plain $high_follower
 set x [expr {$x + $well_gap - $gap}]
 group MP_REF plain $p_replica
 
-connect $local $tracks {MCP1 MCP2 MCP3}
+connect {} $tracks {MCP}
 bar VSS [expr {$nmos_start - 0.6}] $nmos_start
 bar VDD [expr {$pmos_start - 0.6}] $pmos_start
 channel $tracks $tracks
