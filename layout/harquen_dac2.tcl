@@ -19,43 +19,54 @@ set dump_sink {0.6 20}
 set dump_follower {0.6 2}
 set dump_source {1.2 10}
 set dump_p_follower {2 1}
+set p_keeper {0.15 20}
+set n_keeper {0.15 40}
 
 # Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that
-# the row stays short. The switches of the P half are NMOS and those of the N half PMOS, so
-# each sits on the rail of its own type.
+# the row stays short. The keepers lie flat, because a turned one of their width crowds its
+# own Metal3 stubs, and a turned PMOS this long stands too far from its well tap. Each node
+# between a switch and its cascode runs on a track of its own to reach its keeper.
 set nmos_long [concat [list \
     MRL1 nmos {*}$dump_sink DLR VBN VSS \
     MBN1 nmos {*}$n_slave VCP VBN VSS] \
     [array_row N nmos $sink $sink_units SN VBN VSS]]
 set nmos_short [list \
-    MCN nmos {*}$cascode SWN VCN SN \
-    MSP1 nmos {*}$switch SWP N_ONE DLN \
-    MSP2 nmos {*}$switch SWP N_ZERO DLP \
-    MSP3 nmos {*}$switch SWP N_DUMP DLR \
+    MCN1 nmos {*}$cascode DHP VCN XN1 \
+    MSN1 nmos {*}$switch XN1 N_ONE SN \
+    MCN2 nmos {*}$cascode DHN VCN XN2 \
+    MSN2 nmos {*}$switch XN2 N_ZERO SN \
+    MCN3 nmos {*}$cascode DHR VCN XN3 \
+    MSN3 nmos {*}$switch XN3 N_DUMP SN \
     MRL2 nmos {*}$dump_follower VDD VCN DLR \
     MBR2 nmos {*}$n_replica VCN VCN MN_REF \
-    MBD3 nmos {*}$n_triode MN_REF VCN VSS]
+    MBD3 nmos {*}$n_triode MN_REF VCN VSS \
+    MKN1 nmos {*}$n_keeper XN1 VBN VSS \
+    MKN2 nmos {*}$n_keeper XN2 VBN VSS \
+    MKN3 nmos {*}$n_keeper XN3 VBN VSS]
 set pmos_long [concat [list \
     MBP2 pmos {*}$p_slave VCN VBP VDD \
     MRH1 pmos {*}$dump_source DHR VBP VDD] \
     [array_row P pmos $source $source_units SP VBP VDD]]
-set pmos_short [list \
-    MSN1 pmos {*}$switch SWN P_ONE DHP \
-    MSN2 pmos {*}$switch SWN P_ZERO DHN \
-    MSN3 pmos {*}$switch SWN P_DUMP DHR \
-    MBP3 pmos {*}$p_degeneration MP_REF VCP VDD]
 
-# The PMOS cascode, the high dump follower and the VCP diode sit in wells of their own, tied
-# to their sources
-set p_cascode [list MCP pmos {*}$cascode SWP VCP SP]
+# The PMOS cascodes and the high dump follower sit in wells of their own, tied to their
+# sources. Each switch stands in a VDD well of its own right of its cascode.
+set switch_cascode_pairs [list \
+    [list MCP1 pmos {*}$cascode DLN VCP XP1] [list MSP1 pmos {*}$switch XP1 P_ONE SP] \
+    [list MCP2 pmos {*}$cascode DLP VCP XP2] [list MSP2 pmos {*}$switch XP2 P_ZERO SP] \
+    [list MCP3 pmos {*}$cascode DLR VCP XP3] [list MSP3 pmos {*}$switch XP3 P_DUMP SP]]
 set high_follower [list MRH2 pmos {*}$dump_p_follower VSS VCP DHR]
 set p_replica [list MBP1 pmos {*}$p_diode VCP VCP MP_REF]
+set p_plain [list \
+    MBP3 pmos {*}$p_degeneration MP_REF VCP VDD \
+    MKP1 pmos {*}$p_keeper XP1 VBP VDD \
+    MKP2 pmos {*}$p_keeper XP2 VBP VDD \
+    MKP3 pmos {*}$p_keeper XP3 VBP VDD]
 
 # Tracks run just above the short devices, and the turned devices reach them from above.
 # The cascode gate lines run farthest from the switch drives and the dump nodes, with the
 # supplies between.
-set tracks {SP SN P_ONE P_ZERO P_DUMP N_ONE N_ZERO N_DUMP SWP SWN DLP DLN DHP DHN DLR DHR VDD VSS
-    VBP VBN MN_REF MP_REF VCN VCP}
+set tracks {SP SN XP1 XP2 XP3 XN1 XN2 XN3 P_ONE P_ZERO P_DUMP N_ONE N_ZERO N_DUMP DLP DLN DHP DHN
+    DLR DHR VDD VSS VBP VBN MN_REF MP_REF VCN VCP}
 set ports {DLP DLN DHP DHN P_DUMP P_ONE P_ZERO N_DUMP N_ONE N_ZERO VBP VBN VDD VSS}
 set gap 0.7
 set section_gap 2.0
@@ -68,18 +79,23 @@ rect metal1 $nmos_start $rail_bottom $nmos_end $rail_top
 set x [expr {$x + $section_gap}]
 lassign [group VDD turned $pmos_long] pmos_start pmos_end
 set taps [list [expr {($pmos_start + $pmos_end) / 2.0}]]
+foreach {cascode_device switch_device} $switch_cascode_pairs {
+    set x [expr {$x + $well_gap - $gap}]
+    group [lindex $cascode_device 6] plain $cascode_device
+    set x [expr {$x + $well_gap - $gap}]
+    lassign [group VDD plain $switch_device] start end
+    lappend taps [expr {($start + $end) / 2.0}]
+}
 set x [expr {$x + $well_gap - $gap}]
-lassign [group VDD plain $pmos_short] start end
+lassign [group VDD plain $p_plain] start end
 lappend taps [expr {($start + $end) / 2.0}]
 strap $taps
-set x [expr {$x + $well_gap - $gap}]
-group SP plain $p_cascode
 set x [expr {$x + $well_gap - $gap}]
 group DHR plain $high_follower
 set x [expr {$x + $well_gap - $gap}]
 group MP_REF plain $p_replica
 
-connect {} $tracks {MCP}
+connect {} $tracks {MCP1 MCP2 MCP3}
 bar VSS [expr {$nmos_start - 0.6}] $nmos_start
 bar VDD [expr {$pmos_start - 0.6}] $pmos_start
 channel $tracks $tracks
