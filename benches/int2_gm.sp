@@ -33,6 +33,51 @@ VMHP dhp dhp_d 0
 VMHN dhn dhn_d 0
 xdac2 dlp_d dln_d dhp_d dhn_d pd p1 p0 nd n1 n0 vbp vbn vdd vss harquen_dac2
 
+* DAC2 replicas for the saturation check, because extraction renumbers DAC2's devices. Each has
+* the size of its DAC2 device. Its terminals on DAC2's outputs follow those nodes through E*, and
+* those on DAC2's inner nets take the sources VR*, which the check sets to the nets' voltages.
+* Keep the sizes with xschem/harquen_dac2.sch.
+ERDLP r_dlp 0 dlp_d 0 1
+ERDLN r_dln 0 dln_d 0 1
+ERDHP r_dhp 0 dhp_d 0 1
+ERDHN r_dhn 0 dhn_d 0 1
+VRsp r_sp 0 0.8
+VRsn r_sn 0 0.4
+VRxp1 r_xp1 0 0.8
+VRxp2 r_xp2 0 0.8
+VRxp3 r_xp3 0 0.8
+VRxn1 r_xn1 0 0.4
+VRxn2 r_xn2 0 0.4
+VRxn3 r_xn3 0 0.4
+VRvcp r_vcp 0 0.4
+VRvcn r_vcn 0 0.75
+VRmp_ref r_mp_ref 0 0.8
+VRmn_ref r_mn_ref 0 0.4
+VRdlr r_dlr 0 0.4
+VRdhr r_dhr 0 0.8
+XRMP1 r_sp vbp vdd vdd sg13_lv_pmos w=0.783u l=10u ng=1 m=1 as=0.26622p ad=0.26622p ps=2.246u pd=2.246u
+XRMN1 r_sn vbn vss vss sg13_lv_nmos w=0.419u l=20u ng=1 m=1 as=0.14246p ad=0.14246p ps=1.518u pd=1.518u
+XRMCP1 r_dln r_vcp r_xp1 r_xp1 sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMCP2 r_dlp r_vcp r_xp2 r_xp2 sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMCP3 r_dlr r_vcp r_xp3 r_xp3 sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMCN1 r_dhp r_vcn r_xn1 vss sg13_lv_nmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMCN2 r_dhn r_vcn r_xn2 vss sg13_lv_nmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMCN3 r_dhr r_vcn r_xn3 vss sg13_lv_nmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMKP1 r_xp1 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKP2 r_xp2 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKP3 r_xp3 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKN1 r_xn1 vbn vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKN2 r_xn2 vbn vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKN3 r_xn3 vbn vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMBP2 r_vcn vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRMBR2 r_vcn r_vcn r_mn_ref vss sg13_lv_nmos w=0.4u l=0.3u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRMBN1 r_vcp vbn vss vss sg13_lv_nmos w=0.25u l=20u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XRMBP1 r_vcp r_vcp r_mp_ref r_mp_ref sg13_lv_pmos w=0.4u l=0.3u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XRMRL1 r_dlr vbn vss vss sg13_lv_nmos w=0.6u l=20u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMRL2 vdd r_vcn r_dlr vss sg13_lv_nmos w=0.6u l=2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRMRH1 r_dhr vbp vdd vdd sg13_lv_pmos w=1.2u l=10u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XRMRH2 vss r_vcp r_dhr r_dhr sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * DAC2 switch gates from static levels through 1 kOhm, dump state until altered
 VGPD pd_s 0 0
 VGP1 p1_s 0 {vdd}
@@ -98,7 +143,8 @@ echo gm_peak_ratio = $&gm_peak_ratio
 set gm = "$&gm_mid"
 
 * DAC currents at x1 = 0 with X2 held at VREF: DAC1 copy in its pulse state, DAC2 in bit 1 and
-* then bit 0, each polarity read where it enters INT2
+* then bit 0, each polarity read where it enters INT2. I_D2 is the step of each output between
+* the state that feeds it and the one that does not, so the keepers' constant currents drop out.
 alter VDP dc=0
 op
 let vhigh = v(vdd)
@@ -112,15 +158,19 @@ alter VGN1 dc=$vhigh
 op
 let source_one = i(VMLN)
 let sink_one = i(VMHP)
+let source_idle = i(VMLP)
+let sink_idle = i(VMHN)
 set source_one = "$&source_one"
 set sink_one = "$&sink_one"
+set source_idle = "$&source_idle"
+set sink_idle = "$&sink_idle"
 alter VGP1 dc=$vhigh
 alter VGN1 dc=0
 alter VGP0 dc=0
 alter VGN0 dc=$vhigh
 op
-let source_ua = ($source_one + i(VMLP)) / 2 * 1e6
-let sink_ua = ($sink_one + i(VMHN)) / 2 * 1e6
+let source_ua = ($source_one - i(VMLN) + i(VMLP) - $source_idle) / 2 * 1e6
+let sink_ua = ($sink_one - i(VMHP) + i(VMHN) - $sink_idle) / 2 * 1e6
 let i_d2 = (source_ua + sink_ua) / 2 * 1e-6
 set i_d2 = "$&i_d2"
 let i_d1_ua = $i_d1 * 1e6
@@ -132,10 +182,14 @@ let k2_over_k1 = $i_d2 * 12e-12 / ($gm * $i_d1 * 390.625e-9)
 echo k2_over_k1 = $&k2_over_k1
 
 * saturation: lowest Vds - Vdsat over INT2 and DAC2 at x1 = 0 and at the 388 mV peak, X2 at 0 and
-* +-0.15 V per side, DAC2 in its dump, bit-1 and bit-0 states. Left out are the DAC2 switches, its
-* bias devices MBD3 and MBP3, which work in triode by design, and a DAC2 cascode that carries under
-* 10 nA because its branch is off.
+* +-0.15 V per side, DAC2 in its dump, bit-1 and bit-0 states. INT2's devices are read by name.
+* DAC2's are read through its nets, Vds from the nets and Vdsat from its replicas, set to the
+* nets' voltages by a second operating point. Every DAC2 cascode conducts in every state, at
+* least its keeper's current. Left out are the DAC2 switches and its bias devices MBD3 and
+* MBP3, which work in triode by design. A net that cannot be read leaves
+* dac2_read at 0, and then no figure is printed.
 set sat_margin = 1
+set dac2_read = 1
 foreach state 0 1 2
   alter VGPD dc=$vhigh
   alter VGND dc=0
@@ -164,6 +218,15 @@ foreach state 0 1 2
       alter VHP dc=0.6+$x2side
       alter VHN dc=0.6-$x2side
       op
+
+      * DAC2's inner nets onto its replicas, then the operating point again with them in place
+      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vcp vcn mp_ref mn_ref dlr dhr
+        let net_value = v(xdac2.$net)
+        set net_value = "$&net_value"
+        alter VR$net dc=$net_value
+      end
+      op
+
       let low = 1
       set low_device = none
       foreach device x1.xm1.nsg13_lv_nmos x1.xm2.nsg13_lv_nmos x1.xm3.nsg13_lv_nmos
@@ -173,12 +236,7 @@ foreach state 0 1 2
 + x1.xm16.nsg13_lv_pmos x1.xm17.nsg13_lv_pmos x1.xm18.nsg13_lv_nmos x1.xm19.nsg13_lv_nmos
 + x1.xm20.nsg13_lv_nmos x1.xm21.nsg13_lv_nmos x1.xm22.nsg13_lv_nmos x1.xm23.nsg13_lv_nmos
 + x1.xm24.nsg13_lv_nmos x1.xm25.nsg13_lv_pmos x1.xm26.nsg13_lv_pmos x1.xm27.nsg13_lv_pmos
-+ x1.xm28.nsg13_lv_nmos x1.xm30.nsg13_lv_pmos x1.xm31.nsg13_lv_nmos xdac2.xmp1.nsg13_lv_pmos
-+ xdac2.xmn1.nsg13_lv_nmos xdac2.xmcp1.nsg13_lv_pmos xdac2.xmcp2.nsg13_lv_pmos
-+ xdac2.xmcp3.nsg13_lv_pmos xdac2.xmcn1.nsg13_lv_nmos xdac2.xmcn2.nsg13_lv_nmos
-+ xdac2.xmcn3.nsg13_lv_nmos xdac2.xmbp2.nsg13_lv_pmos xdac2.xmbr2.nsg13_lv_nmos
-+ xdac2.xmbn1.nsg13_lv_nmos xdac2.xmbp1.nsg13_lv_pmos xdac2.xmrl1.nsg13_lv_nmos
-+ xdac2.xmrl2.nsg13_lv_nmos xdac2.xmrh1.nsg13_lv_pmos xdac2.xmrh2.nsg13_lv_pmos
++ x1.xm28.nsg13_lv_nmos x1.xm30.nsg13_lv_pmos x1.xm31.nsg13_lv_nmos
         let vds = abs(@n.{$device}[vds])
         let vdsat = abs(@n.{$device}[vdss])
         let ids = abs(@n.{$device}[ids])
@@ -189,6 +247,58 @@ foreach state 0 1 2
           end
         end
       end
+
+      * DAC2: Vds from its nets, Vdsat from the replica of the same size. A net that cannot be
+      * read, or a replica more than 1 mV off its net, leaves net_read at 0.
+      let net_read = 0
+      let net_read = 1 + 0 * (v(xdac2.sp) + v(xdac2.sn) + v(xdac2.xp1) + v(xdac2.xp2) + v(xdac2.xp3)
++ + v(xdac2.xn1) + v(xdac2.xn2) + v(xdac2.xn3) + v(xdac2.vcp) + v(xdac2.vcn) + v(xdac2.mp_ref)
++ + v(xdac2.mn_ref) + v(xdac2.dlr) + v(xdac2.dhr))
+      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vcp vcn mp_ref mn_ref dlr dhr
+        if abs(v(xdac2.$net) - v(r_$net)) > 1e-3
+          let net_read = 0
+        end
+      end
+      if net_read < 1
+        set dac2_read = 0
+      end
+      let dac2_vds = vector(22)
+      let dac2_vds[0] = v(vdd) - v(xdac2.sp)
+      let dac2_vds[1] = v(xdac2.sn)
+      let dac2_vds[2] = v(xdac2.xp1) - v(dln_d)
+      let dac2_vds[3] = v(xdac2.xp2) - v(dlp_d)
+      let dac2_vds[4] = v(xdac2.xp3) - v(xdac2.dlr)
+      let dac2_vds[5] = v(dhp_d) - v(xdac2.xn1)
+      let dac2_vds[6] = v(dhn_d) - v(xdac2.xn2)
+      let dac2_vds[7] = v(xdac2.dhr) - v(xdac2.xn3)
+      let dac2_vds[8] = v(vdd) - v(xdac2.xp1)
+      let dac2_vds[9] = v(vdd) - v(xdac2.xp2)
+      let dac2_vds[10] = v(vdd) - v(xdac2.xp3)
+      let dac2_vds[11] = v(xdac2.xn1)
+      let dac2_vds[12] = v(xdac2.xn2)
+      let dac2_vds[13] = v(xdac2.xn3)
+      let dac2_vds[14] = v(vdd) - v(xdac2.vcn)
+      let dac2_vds[15] = v(xdac2.vcn) - v(xdac2.mn_ref)
+      let dac2_vds[16] = v(xdac2.vcp)
+      let dac2_vds[17] = v(xdac2.mp_ref) - v(xdac2.vcp)
+      let dac2_vds[18] = v(xdac2.dlr)
+      let dac2_vds[19] = v(vdd) - v(xdac2.dlr)
+      let dac2_vds[20] = v(vdd) - v(xdac2.dhr)
+      let dac2_vds[21] = v(xdac2.dhr)
+      let k = 0
+      foreach device xrmp1.nsg13_lv_pmos xrmn1.nsg13_lv_nmos xrmcp1.nsg13_lv_pmos
++ xrmcp2.nsg13_lv_pmos xrmcp3.nsg13_lv_pmos xrmcn1.nsg13_lv_nmos xrmcn2.nsg13_lv_nmos
++ xrmcn3.nsg13_lv_nmos xrmkp1.nsg13_lv_pmos xrmkp2.nsg13_lv_pmos xrmkp3.nsg13_lv_pmos
++ xrmkn1.nsg13_lv_nmos xrmkn2.nsg13_lv_nmos xrmkn3.nsg13_lv_nmos xrmbp2.nsg13_lv_pmos
++ xrmbr2.nsg13_lv_nmos xrmbn1.nsg13_lv_nmos xrmbp1.nsg13_lv_pmos xrmrl1.nsg13_lv_nmos
++ xrmrl2.nsg13_lv_nmos xrmrh1.nsg13_lv_pmos xrmrh2.nsg13_lv_pmos
+        let vdsat = abs(@n.{$device}[vdss])
+        if dac2_vds[k] - vdsat < low
+          let low = dac2_vds[k] - vdsat
+          set low_device = "replica $device"
+        end
+        let k = k + 1
+      end
       let low_mv = 1000 * low
       echo margin at x1 $x1side x2 $x2side per side, DAC2 $state_name: $&low_mv mV, $low_device
       if low < $sat_margin
@@ -198,7 +308,11 @@ foreach state 0 1 2
   end
 end
 let sat_margin_mv = 1000 * $sat_margin
-echo sat_margin_mv = $&sat_margin_mv
+if $dac2_read = 1
+  echo sat_margin_mv = $&sat_margin_mv
+else
+  echo "DAC2's nets could not all be read, so no saturation figure"
+end
 
 * DAC2 step settling at x1 = 0 and at the -388 mV peak, where the DHP cascode carries least.
 * The figure is the last time the held X2P current is more than 5% of the step from its final value.
