@@ -55,6 +55,7 @@ VRmp_ref r_mp_ref 0 0.8
 VRmn_ref r_mn_ref 0 0.4
 VRdlr r_dlr 0 0.4
 VRdhr r_dhr 0 0.8
+VRvk r_vk 0 0.4
 XRMP1 r_sp vbp vdd vdd sg13_lv_pmos w=0.783u l=10u ng=1 m=1 as=0.26622p ad=0.26622p ps=2.246u pd=2.246u
 XRMN1 r_sn vbn vss vss sg13_lv_nmos w=0.419u l=20u ng=1 m=1 as=0.14246p ad=0.14246p ps=1.518u pd=1.518u
 XRMCP1 r_dln r_vcp r_xp1 r_xp1 sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -66,9 +67,11 @@ XRMCN3 r_dhr r_vcn r_xn3 vss sg13_lv_nmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.
 XRMKP1 r_xp1 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMKP2 r_xp2 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMKP3 r_xp3 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRMKN1 r_xn1 vbn vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRMKN2 r_xn2 vbn vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRMKN3 r_xn3 vbn vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKN1 r_xn1 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKN2 r_xn2 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKN3 r_xn3 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKB r_vk vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKD r_vk r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMBP2 r_vcn vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRMBR2 r_vcn r_vcn r_mn_ref vss sg13_lv_nmos w=0.4u l=0.3u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XRMBN1 r_vcp vbn vss vss sg13_lv_nmos w=0.25u l=20u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
@@ -220,7 +223,7 @@ foreach state 0 1 2
       op
 
       * DAC2's inner nets onto its replicas, then the operating point again with them in place
-      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vcp vcn mp_ref mn_ref dlr dhr
+      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vk vcp vcn mp_ref mn_ref dlr dhr
         let net_value = v(xdac2.$net)
         set net_value = "$&net_value"
         alter VR$net dc=$net_value
@@ -252,9 +255,9 @@ foreach state 0 1 2
       * read, or a replica more than 1 mV off its net, leaves net_read at 0.
       let net_read = 0
       let net_read = 1 + 0 * (v(xdac2.sp) + v(xdac2.sn) + v(xdac2.xp1) + v(xdac2.xp2) + v(xdac2.xp3)
-+ + v(xdac2.xn1) + v(xdac2.xn2) + v(xdac2.xn3) + v(xdac2.vcp) + v(xdac2.vcn) + v(xdac2.mp_ref)
++ + v(xdac2.xn1) + v(xdac2.xn2) + v(xdac2.xn3) + v(xdac2.vk) + v(xdac2.vcp) + v(xdac2.vcn) + v(xdac2.mp_ref)
 + + v(xdac2.mn_ref) + v(xdac2.dlr) + v(xdac2.dhr))
-      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vcp vcn mp_ref mn_ref dlr dhr
+      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vk vcp vcn mp_ref mn_ref dlr dhr
         if abs(v(xdac2.$net) - v(r_$net)) > 1e-3
           let net_read = 0
         end
@@ -262,7 +265,7 @@ foreach state 0 1 2
       if net_read < 1
         set dac2_read = 0
       end
-      let dac2_vds = vector(22)
+      let dac2_vds = vector(24)
       let dac2_vds[0] = v(vdd) - v(xdac2.sp)
       let dac2_vds[1] = v(xdac2.sn)
       let dac2_vds[2] = v(xdac2.xp1) - v(dln_d)
@@ -277,19 +280,22 @@ foreach state 0 1 2
       let dac2_vds[11] = v(xdac2.xn1)
       let dac2_vds[12] = v(xdac2.xn2)
       let dac2_vds[13] = v(xdac2.xn3)
-      let dac2_vds[14] = v(vdd) - v(xdac2.vcn)
-      let dac2_vds[15] = v(xdac2.vcn) - v(xdac2.mn_ref)
-      let dac2_vds[16] = v(xdac2.vcp)
-      let dac2_vds[17] = v(xdac2.mp_ref) - v(xdac2.vcp)
-      let dac2_vds[18] = v(xdac2.dlr)
-      let dac2_vds[19] = v(vdd) - v(xdac2.dlr)
-      let dac2_vds[20] = v(vdd) - v(xdac2.dhr)
-      let dac2_vds[21] = v(xdac2.dhr)
+      let dac2_vds[14] = v(vdd) - v(xdac2.vk)
+      let dac2_vds[15] = v(xdac2.vk)
+      let dac2_vds[16] = v(vdd) - v(xdac2.vcn)
+      let dac2_vds[17] = v(xdac2.vcn) - v(xdac2.mn_ref)
+      let dac2_vds[18] = v(xdac2.vcp)
+      let dac2_vds[19] = v(xdac2.mp_ref) - v(xdac2.vcp)
+      let dac2_vds[20] = v(xdac2.dlr)
+      let dac2_vds[21] = v(vdd) - v(xdac2.dlr)
+      let dac2_vds[22] = v(vdd) - v(xdac2.dhr)
+      let dac2_vds[23] = v(xdac2.dhr)
       let k = 0
       foreach device xrmp1.nsg13_lv_pmos xrmn1.nsg13_lv_nmos xrmcp1.nsg13_lv_pmos
 + xrmcp2.nsg13_lv_pmos xrmcp3.nsg13_lv_pmos xrmcn1.nsg13_lv_nmos xrmcn2.nsg13_lv_nmos
 + xrmcn3.nsg13_lv_nmos xrmkp1.nsg13_lv_pmos xrmkp2.nsg13_lv_pmos xrmkp3.nsg13_lv_pmos
-+ xrmkn1.nsg13_lv_nmos xrmkn2.nsg13_lv_nmos xrmkn3.nsg13_lv_nmos xrmbp2.nsg13_lv_pmos
++ xrmkn1.nsg13_lv_nmos xrmkn2.nsg13_lv_nmos xrmkn3.nsg13_lv_nmos xrmkb.nsg13_lv_pmos
++ xrmkd.nsg13_lv_nmos xrmbp2.nsg13_lv_pmos
 + xrmbr2.nsg13_lv_nmos xrmbn1.nsg13_lv_nmos xrmbp1.nsg13_lv_pmos xrmrl1.nsg13_lv_nmos
 + xrmrl2.nsg13_lv_nmos xrmrh1.nsg13_lv_pmos xrmrh2.nsg13_lv_pmos
         let vdsat = abs(@n.{$device}[vdss])

@@ -20,7 +20,7 @@ set dump_follower {0.6 2}
 set dump_source {1.2 10}
 set dump_p_follower {2 1}
 set p_keeper {0.15 20}
-set n_keeper {0.15 40}
+set n_keeper {0.15 10}
 
 # Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that
 # the row stays short. The keepers lie flat, because a turned one of their width crowds its
@@ -40,9 +40,10 @@ set nmos_short [list \
     MRL2 nmos {*}$dump_follower VDD VCN DLR \
     MBR2 nmos {*}$n_replica VCN VCN MN_REF \
     MBD3 nmos {*}$n_triode MN_REF VCN VSS \
-    MKN1 nmos {*}$n_keeper XN1 VBN VSS \
-    MKN2 nmos {*}$n_keeper XN2 VBN VSS \
-    MKN3 nmos {*}$n_keeper XN3 VBN VSS]
+    MKD nmos {*}$n_keeper VK VK VSS \
+    MKN1 nmos {*}$n_keeper XN1 VK VSS \
+    MKN2 nmos {*}$n_keeper XN2 VK VSS \
+    MKN3 nmos {*}$n_keeper XN3 VK VSS]
 set pmos_long [concat [list \
     MBP2 pmos {*}$p_slave VCN VBP VDD \
     MRH1 pmos {*}$dump_source DHR VBP VDD] \
@@ -58,6 +59,7 @@ set high_follower [list MRH2 pmos {*}$dump_p_follower VSS VCP DHR]
 set p_replica [list MBP1 pmos {*}$p_diode VCP VCP MP_REF]
 set p_plain [list \
     MBP3 pmos {*}$p_degeneration MP_REF VCP VDD \
+    MKB pmos {*}$p_keeper VK VBP VDD \
     MKP1 pmos {*}$p_keeper XP1 VBP VDD \
     MKP2 pmos {*}$p_keeper XP2 VBP VDD \
     MKP3 pmos {*}$p_keeper XP3 VBP VDD]
@@ -66,7 +68,7 @@ set p_plain [list \
 # The cascode gate lines run farthest from the switch drives and the dump nodes, with the
 # supplies between.
 set tracks {SP SN XP1 XP2 XP3 XN1 XN2 XN3 P_ONE P_ZERO P_DUMP N_ONE N_ZERO N_DUMP DLP DLN DHP DHN
-    DLR DHR VDD VSS VBP VBN MN_REF MP_REF VCN VCP}
+    DLR DHR VDD VSS VBP VBN VK MN_REF MP_REF VCN VCP}
 set ports {DLP DLN DHP DHN P_DUMP P_ONE P_ZERO N_DUMP N_ONE N_ZERO VBP VBN VDD VSS}
 set gap 0.7
 set section_gap 2.0
