@@ -189,8 +189,8 @@ echo k2_over_k1 = $&k2_over_k1
 * DAC2's are read through its nets, Vds from the nets and Vdsat from its replicas, set to the
 * nets' voltages by a second operating point. Every DAC2 cascode conducts in every state, at
 * least its keeper's current. Left out are the DAC2 switches and its bias devices MBD3 and
-* MBP3, which work in triode by design. A net that cannot be read leaves
-* dac2_read at 0, and then no figure is printed.
+* MBP3, which work in triode by design. A net that cannot be read leaves dac2_read at 0, and
+* then no figure is printed.
 set sat_margin = 1
 set dac2_read = 1
 foreach state 0 1 2
@@ -254,9 +254,9 @@ foreach state 0 1 2
       * DAC2: Vds from its nets, Vdsat from the replica of the same size. A net that cannot be
       * read, or a replica more than 1 mV off its net, leaves net_read at 0.
       let net_read = 0
-      let net_read = 1 + 0 * (v(xdac2.sp) + v(xdac2.sn) + v(xdac2.xp1) + v(xdac2.xp2) + v(xdac2.xp3)
-+ + v(xdac2.xn1) + v(xdac2.xn2) + v(xdac2.xn3) + v(xdac2.vk) + v(xdac2.vcp) + v(xdac2.vcn) + v(xdac2.mp_ref)
-+ + v(xdac2.mn_ref) + v(xdac2.dlr) + v(xdac2.dhr))
+      let net_read = 1 + 0 * (v(xdac2.sp) + v(xdac2.sn) + v(xdac2.xp1) + v(xdac2.xp2)
++ + v(xdac2.xp3) + v(xdac2.xn1) + v(xdac2.xn2) + v(xdac2.xn3) + v(xdac2.vk) + v(xdac2.vcp)
++ + v(xdac2.vcn) + v(xdac2.mp_ref) + v(xdac2.mn_ref) + v(xdac2.dlr) + v(xdac2.dhr))
       foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vk vcp vcn mp_ref mn_ref dlr dhr
         if abs(v(xdac2.$net) - v(r_$net)) > 1e-3
           let net_read = 0
@@ -295,9 +295,9 @@ foreach state 0 1 2
 + xrmcp2.nsg13_lv_pmos xrmcp3.nsg13_lv_pmos xrmcn1.nsg13_lv_nmos xrmcn2.nsg13_lv_nmos
 + xrmcn3.nsg13_lv_nmos xrmkp1.nsg13_lv_pmos xrmkp2.nsg13_lv_pmos xrmkp3.nsg13_lv_pmos
 + xrmkn1.nsg13_lv_nmos xrmkn2.nsg13_lv_nmos xrmkn3.nsg13_lv_nmos xrmkb.nsg13_lv_pmos
-+ xrmkd.nsg13_lv_nmos xrmbp2.nsg13_lv_pmos
-+ xrmbr2.nsg13_lv_nmos xrmbn1.nsg13_lv_nmos xrmbp1.nsg13_lv_pmos xrmrl1.nsg13_lv_nmos
-+ xrmrl2.nsg13_lv_nmos xrmrh1.nsg13_lv_pmos xrmrh2.nsg13_lv_pmos
++ xrmkd.nsg13_lv_nmos xrmbp2.nsg13_lv_pmos xrmbr2.nsg13_lv_nmos xrmbn1.nsg13_lv_nmos
++ xrmbp1.nsg13_lv_pmos xrmrl1.nsg13_lv_nmos xrmrl2.nsg13_lv_nmos xrmrh1.nsg13_lv_pmos
++ xrmrh2.nsg13_lv_pmos
         let vdsat = abs(@n.{$device}[vdss])
         if dac2_vds[k] - vdsat < low
           let low = dac2_vds[k] - vdsat
