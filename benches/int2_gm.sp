@@ -71,7 +71,7 @@ XRMKN1 r_xn1 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051
 XRMKN2 r_xn2 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMKN3 r_xn3 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMKB r_vk vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRMKD r_vk r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKD r_vk r_vk vss vss sg13_lv_nmos w=0.45u l=10u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XRMBP2 r_vcn vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRMBR2 r_vcn r_vcn r_mn_ref vss sg13_lv_nmos w=0.4u l=0.3u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XRMBN1 r_vcp vbn vss vss sg13_lv_nmos w=0.25u l=20u ng=1 m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u

@@ -21,6 +21,7 @@ set dump_source {1.2 10}
 set dump_p_follower {2 1}
 set p_keeper {0.15 20}
 set n_keeper {0.15 10}
+set keeper_diode {0.45 10}
 
 # Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that
 # the row stays short. The keepers lie flat, because a turned one of their width crowds its
@@ -40,7 +41,7 @@ set nmos_short [list \
     MRL2 nmos {*}$dump_follower VDD VCN DLR \
     MBR2 nmos {*}$n_replica VCN VCN MN_REF \
     MBD3 nmos {*}$n_triode MN_REF VCN VSS \
-    MKD nmos {*}$n_keeper VK VK VSS \
+    MKD nmos {*}$keeper_diode VK VK VSS \
     MKN1 nmos {*}$n_keeper XN1 VK VSS \
     MKN2 nmos {*}$n_keeper XN2 VK VSS \
     MKN3 nmos {*}$n_keeper XN3 VK VSS]

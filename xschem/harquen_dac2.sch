@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 540 490 0 0 {name=l_MKN1_d lab=XN1}
 C {devices/lab_pin.sym} 500 520 2 0 {name=l_MKN1_g lab=VK}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l_MKN1_s lab=VSS}
 C {devices/lab_pin.sym} 540 520 0 0 {name=l_MKN1_b lab=VSS}
-T {L=10u  mirrors MKD, keeps MCN1 on while idle, so XN1 never floats} 460 580 0 0 0.2 0.2 {}
+T {L=10u  a third of MKD keeps MCN1 on while idle, so XN1 never floats} 460 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 520 0 0 {name=MSN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1800 490 0 0 {name=l_MKN2_d lab=XN2}
 C {devices/lab_pin.sym} 1760 520 2 0 {name=l_MKN2_g lab=VK}
 C {devices/lab_pin.sym} 1800 550 0 0 {name=l_MKN2_s lab=VSS}
 C {devices/lab_pin.sym} 1800 520 0 0 {name=l_MKN2_b lab=VSS}
-T {L=10u  mirrors MKD, keeps MCN2 on while idle, so XN2 never floats} 1720 580 0 0 0.2 0.2 {}
+T {L=10u  a third of MKD keeps MCN2 on while idle, so XN2 never floats} 1720 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 520 0 0 {name=MSN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 540 750 0 0 {name=l_MKN3_d lab=XN3}
 C {devices/lab_pin.sym} 500 780 2 0 {name=l_MKN3_g lab=VK}
 C {devices/lab_pin.sym} 540 810 0 0 {name=l_MKN3_s lab=VSS}
 C {devices/lab_pin.sym} 540 780 0 0 {name=l_MKN3_b lab=VSS}
-T {L=10u  mirrors MKD, keeps MCN3 on while idle, so XN3 never floats} 460 840 0 0 0.2 0.2 {}
+T {L=10u  a third of MKD keeps MCN3 on while idle, so XN3 never floats} 460 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 780 0 0 {name=MBP2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -266,11 +266,11 @@ C {devices/lab_pin.sym} 80 1300 2 0 {name=l_MKB_g lab=VBP}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l_MKB_s lab=VDD}
 C {devices/lab_pin.sym} 120 1300 0 0 {name=l_MKB_b lab=VDD}
 T {L=20u  50 nA into the VK diode} 40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MKD l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MKD l=10u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 C {devices/lab_pin.sym} 540 1270 0 0 {name=l_MKD_d lab=VK}
 C {devices/lab_pin.sym} 500 1300 2 0 {name=l_MKD_g lab=VK}
 C {devices/lab_pin.sym} 540 1330 0 0 {name=l_MKD_s lab=VSS}
 C {devices/lab_pin.sym} 540 1300 0 0 {name=l_MKD_b lab=VSS}
-T {L=10u  VK diode for the N keepers} 460 1360 0 0 0.2 0.2 {}
+T {W=0.45u  VK diode, three times the N keepers, so they take 17 nA} 460 1360 0 0 0.2 0.2 {}
