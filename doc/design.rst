@@ -72,11 +72,13 @@ Blocks
    * - ``harquen_dac1``
      - PMOS source and NMOS sink of 3 µA, each of three separate units above their own R1 unit, on the bias cell's gate and cascode lines. Each unit drives a cascode of its own, which conducts all the time, the cascode drains of a side join at SP or SN, and three PMOS switches per side go from there to VGP, VGN and VDUMP1. The N drives reach no device of DAC1.
    * - ``harquen_dac2``
-     - The same structure at 0.43 µA, its widths trimmed at tt to the measured Gm, with minimum-size switches and 0.6u/0.3u cascodes. Its PMOS source pushes into INT2's NMOS cascode sources and its NMOS sink pulls from INT2's PMOS cascode sources, and each dumps into a replica node of its own. Each cascode gate comes from a self-biased (Sooch) stack: a diode replica of the cascode on a long device in triode. With this stack the switch node follows the current source's Vdsat, which grows with temperature, where the former stack of two diodes fell with temperature and left no room at one corner or the other.
+     - PMOS source and NMOS sink of 0.43 µA, their widths trimmed at tt to the measured Gm, each with three branches of a minimum-size switch above a 0.6u/0.3u cascode. Its PMOS source pushes into INT2's NMOS cascode sources and its NMOS sink pulls from INT2's PMOS cascode sources, and each dumps into a replica node of its own. A keeper on every switch node (a 0.15u/20u PMOS on VBP on the P side, 39 to 58 nA, and a 0.15u/10u NMOS mirrored from a diode on VK on the N side, 11.5 to 40 nA) keeps every cascode conducting, so that no switch node floats while its branch is idle. Each cascode gate comes from a self-biased (Sooch) stack: a diode replica of the cascode on a long device in triode. With this stack the switch node follows the current source's Vdsat, which grows with temperature, where the former stack of two diodes fell with temperature and left no room at one corner or the other.
    * - ``harquen_dacdrv``
      - Clock buffer, CKQ for the quantizer, a latch that takes the bit only while the pulse switches are off, and make-before-break drives for both DACs (about 2 ns of overlap on every edge).
 
 In the first cut every DAC branch had its switch below a cascode of its own. The node between them floats while its branch is idle and sinks by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. With the degenerated DAC1 units and their larger cascodes this put DAC1's pulse-charge step at 0.094% (ss_cold, extracted). DAC1 now keeps its cascodes conducting and switches at its outputs, so that no node floats in any phase, and its step on ``dac_isi`` is -0.0045% (tt), -0.0038% (ss_cold) and -0.0144% (ff_hot) with the drawn cells extracted. The switches sit at about 0.6 V, where an NMOS with its bulk at VSS has too little overdrive at ss_cold (115 mV of drop at 3 µA for 2u), so the sink side's switches are PMOS too, on the P drives, each side's three in one well on its common node. They drop 14 mV at ss_cold.
+
+DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages, and the step on ``dac_isi`` went to -0.18%. DAC2 keeps its switches above its cascodes and gets a keeper on each switch node instead. Its step is now -0.006% (tt, from the cut with keepers twice as strong on the N side), 0.056% (ss_cold) and -0.006% (ff_hot), extracted. The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which slows INT2's DAC2 settling at ss_cold to 10.21 ns against the 10 ns aimed at (``int2_gm``, DAC2 extracted).
 
 Bias and DAC1 reference chain
 -----------------------------
@@ -375,7 +377,7 @@ DAC1 is drawn in three bands. The three source units (64u/10u, eight fingers of 
 
 Each DAC1 cascode stands over its source unit or under its sink unit and is fed from the unit's drain strap on Metal3. The P cascodes (5.33u/0.5u, two fingers) sit in wells of their own on their sources (pc1 to pc3), and the N cascodes (4u/1u, two fingers) on a VSS tap rail under the sink row. The three P switches stand in one well on SP beside the P cascodes, the three sink-side switches in one well on SN under the N cascodes, and Metal4 joins each pair of gates that takes one P drive. The outputs VGP, VGN and VDUMP1 run on Metal4 to Metal3 columns at the right. The N drives stay ports of the cell as small labelled pads, since no device of DAC1 takes them. Both unit rows are drawn by one procedure of the script. The cell is wide because of the 393.5 µm bars.
 
-DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) are single devices in the schematic, so each stands alone between its dummies, at the end of its row next to the switches. MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) are drawn flat rather than turned, and MBP1 sits in an n-well of its own on its source MP_REF. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode, so that the node between them is a short Metal1 bridge. The capacitance of these nodes and of SP and SN sets DAC2's pulse step. The device sizes are variables at the top of each DAC script.
+DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) are single devices in the schematic, so each stands alone between its dummies, at the end of its row next to the switches. MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) are drawn flat rather than turned, and MBP1 sits in an n-well of its own on its source MP_REF. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode. The keepers lie flat, because turned ones crowded their Metal3 stubs and a turned 20 µm PMOS broke the well-tap spacing, and they lengthen the row. The switch nodes XP1 to XP3 and XN1 to XN3 run on tracks to their keepers and carry 13 to 24 fF. The device sizes are variables at the top of each DAC script.
 
 .. image:: harquen_dac1.png
 
@@ -399,9 +401,9 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
      - 1144 fF
      - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.00051% (tt), 0.00052% (ss_cold), 0.00046% (ff_hot), within ±0.1%, met
    * - ``harquen_dac2``
-     - 2291 µm²
-     - 140 fF
-     - ``pulse``, the same: 0.141% (tt), 0.142% (ss_cold), 0.129% (ff_hot), within ±0.1%, missed (0.072, 0.074, 0.066%)
+     - 5364 µm²
+     - 371 fF
+     - ``pulse``, the same: 0.0063% (tt), 0.0383% (ss_cold), 0.0018% (ff_hot), within ±0.1%, met (below 0.00001% on the schematic)
 
 The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. With all three drawn cells extracted, ``dac_isi`` gives k1 steps of 0.049% (tt), 0.094% (ss_cold) and 0.093% (ff_hot), and k2 steps of 0.098%, 0.106% and 0.089%, so k2 misses its 0.1% at ss_cold.
 

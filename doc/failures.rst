@@ -187,6 +187,12 @@ Pulse-charge steps near their limit once the DACs were drawn
 DAC1 rewired so that no node floats
    Each DAC1 unit now drives its own cascode, which conducts all the time, the three cascode drains of a side join at SP or SN, and the switches go straight from there to VGN, VGP and VDUMP1, so the bit history has no node to stay on. The switches sit at about 0.6 V, where an NMOS with its bulk at VSS drops 115 mV at 3 µA at ss_cold (2u wide, 62 mV at 8u), so all six are PMOS of 4u/0.13u on the P drives, in one well per side (on SP, their source, and on SN, which puts at most about 15 mV of forward bias on the sink side's wells) and drop 14 mV. The cascodes went to 5.33u/0.5u (P, the master cascode's density) and 4u/1u (N, the sink replica's current over W/L). On ``dac_isi`` with the drawn cells extracted, DAC1's step is now -0.0045% (tt), -0.0038% (ss_cold) and -0.0144% (ff_hot), and -0.0054% at the ff_wcs crossing on the schematic, and DAC1's own ``pulse`` bench gives 0.0005% at every corner. The units and cascodes keep 59.4, 32.3 and 54.7 mV of room (``dac1_saturation``, extracted).
 
+DAC2 with its switches at its outputs
+   DAC2 was first rewired like DAC1, with one cascode per side above a common node and NMOS (P side, into INT2's NMOS cascode sources near 0.24 V) and PMOS switches (N side) straight onto the outputs, which have 0.25 and 0.30 V of overdrive at ss_cold. Its own ``pulse`` bench gave 0.042% at worst (extracted), but ``dac_isi`` gave -0.179% (tt) and -0.181% (ss_cold). During the make-before-break overlap two switches are on at once and join the dump replica to an output, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages, which carry the x1 history on ``dac_isi``, and about 6% of dynamic charge is added that the static k2/k1 trim does not see. DAC2 went back to its switches above the cascodes, with a keeper current on every switch node, which gives 0.056% (ss_cold) and -0.006% (ff_hot) extracted.
+
+DAC2's keepers slow INT2's settling
+   The N keepers draw their current from INT2's PMOS cascodes through DAC2's N cascodes, where those carry least at the x1 peak. With 51 nA keepers the DAC2 settling at tt went from 8.52 to 9.37 ns and to 10.75 ns at ss_cold. Cut to a third (11.5 nA at ss_cold), it is 10.21 ns at ss_cold against 10 ns, with DAC2 extracted, and the row stands on the pending list. Matched sources that give INT2's cascodes that current back would let the keepers be stronger, and keepers placed beside their switches would take 10 to 20 fF off the switch nodes.
+
 Whole loop
 ----------
 
