@@ -78,7 +78,7 @@ Blocks
 
 In the first cut every DAC branch had its switch below a cascode of its own. The node between them floats while its branch is idle and sinks by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. With the degenerated DAC1 units and their larger cascodes this put DAC1's pulse-charge step at 0.094% (ss_cold, extracted). DAC1 now keeps its cascodes conducting and switches at its outputs, so that no node floats in any phase, and its step on ``dac_isi`` is -0.0045% (tt), -0.0038% (ss_cold) and -0.0144% (ff_hot) with the drawn cells extracted. The switches sit at about 0.6 V, where an NMOS with its bulk at VSS has too little overdrive at ss_cold (115 mV of drop at 3 µA for 2u), so the sink side's switches are PMOS too, on the P drives, each side's three in one well on its common node. They drop 14 mV at ss_cold.
 
-DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages, and the step on ``dac_isi`` went to -0.18%. DAC2 keeps its switches above its cascodes and gets a keeper on each switch node instead. Its step is now -0.006% (tt, from the cut with keepers twice as strong on the N side), 0.056% (ss_cold) and -0.006% (ff_hot), extracted. The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which slows INT2's DAC2 settling at ss_cold to 10.21 ns against the 10 ns aimed at (``int2_gm``, DAC2 extracted).
+DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages, and the step on ``dac_isi`` went to -0.18%. DAC2 keeps its switches above its cascodes and gets a keeper on each switch node instead. Its step is now 0.013% (tt), 0.055% (ss_cold) and -0.011% (ff_hot), extracted, with the rewired DAC1. The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which slows INT2's DAC2 settling at ss_cold to 10.21 ns against the 10 ns aimed at (``int2_gm``, DAC2 extracted).
 
 Bias and DAC1 reference chain
 -----------------------------
@@ -405,7 +405,7 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
      - 371 fF
      - ``pulse``, the same: 0.0063% (tt), 0.0383% (ss_cold), 0.0018% (ff_hot), within ±0.1%, met (below 0.00001% on the schematic)
 
-The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. With all three drawn cells extracted, ``dac_isi`` gives k1 steps of 0.049% (tt), 0.094% (ss_cold) and 0.093% (ff_hot), and k2 steps of 0.098%, 0.106% and 0.089%, so k2 misses its 0.1% at ss_cold.
+The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. With all three drawn cells extracted and both DACs in their final form, ``dac_isi`` gives k1 steps of -0.0086% (tt), -0.0050% (ss_cold) and -0.0107% (ff_hot), and k2 steps of 0.0129%, 0.0553% and -0.0111% (``signoff sim signoff/harquen.toml dac_isi --corner tt,ss_cold,ff_hot --samples 0``). Before the rewire they were 0.049%, 0.094% and 0.093% (k1) and 0.098%, 0.106% and 0.089% (k2).
 
 In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.00 ns against 1.04 ns, draws 0.83 µA against 0.26 µA and kicks back 4.95 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
 
