@@ -143,7 +143,7 @@ Each block's shortest bench ran once at four crossings:
      - 17.38
      - 22.99
 
-Every loop margin, the start-up, INT2's linearity and settling, the quantizer and the noise hold at every crossing where they give a figure. DAC1's pulse-charge step does not: at ff_wcs it is 0.116% against 0.1%, where ff_hot gives 0.090%. Its cause is the node between each switch and its cascode, which floats while its branch is idle and decays by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. The degenerated DAC1 units brought larger cascodes and so more capacitance on that node. This stands on ``signoff/pending`` (dac1_isi_margin). The passives against the transistors move the effective k2/k1 from 1.45 (ss_bcs) to 2.10 (ff_wcs), 17% under and 20% over the solved 1.75, the edge of the ±20% that the loop tolerates. The model will take these ratios.
+Every loop margin, the start-up, INT2's linearity and settling, the quantizer and the noise hold at every crossing where they give a figure. DAC1's pulse-charge step does not: at ff_wcs it is 0.116% against 0.1%, where ff_hot gives 0.090%. Its cause is the node between each switch and its cascode, which floats while its branch is idle and decays by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. The degenerated DAC1 units brought larger cascodes and so more capacitance on that node. This stood on ``signoff/pending`` (dac1_isi_margin) until DAC1's rewire, below. The passives against the transistors move the effective k2/k1 from 1.45 (ss_bcs) to 2.10 (ff_wcs), 17% under and 20% over the solved 1.75, the edge of the ±20% that the loop tolerates. The model will take these ratios.
 
 Fast and hot at the low supply (ff_hot_low) is the crossing that breaks, and it breaks by room, not by function:
 
@@ -152,6 +152,11 @@ Fast and hot at the low supply (ff_hot_low) is the crossing that breaks, and it 
 - INT2 and DAC2 lose 102 mV of room in the same way, and at ss_bcs 19 mV.
 
 These stand on ``signoff/pending`` (crossing_headroom) until the cells are mended for the fast corner at the low supply.
+
+After the DAC rewire
+~~~~~~~~~~~~~~~~~~~~
+
+DAC1 was then rewired so that no node floats (each unit drives a cascode that always conducts, and PMOS switches sit at its outputs), and the DAC1 rows of the table above were run again at the crossings on the schematic, with the earlier DAC2 (``signoff sim sweeps/harquen_sweeps.toml dac_isi --corner ff_wcs`` and ``dac1_saturation --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs``). DAC1's pulse-charge step at ff_wcs is -0.0054% (0.116% before), with DAC2's at 0.063%, so dac1_isi_margin is closed. DAC1's saturation margin is 29.3 mV (ss_cold_typ), -87.7 mV (ff_hot_low), 25.7 mV (ss_bcs) and 61.7 mV (ff_wcs). At ff_hot_low the P cascodes are out of saturation by a few mV more than before, through the switch drop, while the units stay saturated, and the case stays under crossing_headroom. The rest of the crossings, and DAC2 with its keepers, were not run again.
 
 Bias supply sweep (``make dr2``)
 --------------------------------
