@@ -411,7 +411,7 @@ In the quantizer, the wiring triples the capacitance of the latch nodes, which s
 
 Magic's extraction rules for this kit give an n-well no capacitance to the substrate, so the wells of DAC1's switches (on SP and SN) and cascodes (on pc1 to pc3), and DAC2's PMOS wells, carry less capacitance in the extracted netlists than in silicon.
 
-With all three drawn cells extracted and the rest on the schematic (the clean-clone CI run of 172cff8, and two reruns at the default truncation tolerance), ``loop_pos`` gives a bit-mean error of -0.0020 FS at tt, -0.0005 FS at ss_cold and -0.0015 FS at ff_hot, and 55.9 µW at tt. ``loop_neg`` gives +0.0039 FS at tt, +0.0029 FS at ss_cold and +0.0044 FS at ff_hot.
+With all three drawn cells extracted, both DACs rewired and the rest on the schematic (the clean-clone CI run of afd5656), ``loop_pos`` gives a bit-mean error of -0.0010 FS at tt, -0.0005 FS at ss_cold and -0.0015 FS at ff_hot, and 56.1 µW at tt. ``loop_neg`` gives +0.0024 FS at tt, +0.0015 FS at ss_cold and +0.0029 FS at ff_hot. Overload recovery takes 35, 49 and 19 periods.
 
 The wire loads in ``spice/wire_loads.spice`` stand for the wires between the cells, and none of them belongs to a drawn cell alone, so all of them stay.
 

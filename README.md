@@ -19,33 +19,34 @@ Harquen is a second-order continuous-time ΔΣ modulator for the sensor ADC of a
 
 ## Results
 
-The figures below are from the schematic for the bias cell, OTA1, INT2 and the driver, and from the extracted netlists for the quantizer, DAC1 and DAC2, which are drawn. Most come from a clean-clone run of `.ci/run` on commit 172cff8 with an empty HOME. That run did not finish green: four loop runs stopped with 'timestep too small' under a looser truncation tolerance (trtol=20) that the loop decks had taken to save time, and the noise bench's input trim failed at ss_cold on the extracted DAC1. The loop decks went back to the default tolerance, with which loop_pos at ff_hot (-0.0015 FS) and loop_neg at ss_cold (+0.0029 FS) then finished. The trim is unchanged and stands on the pending list, as does int2_gm, which probes DAC2's devices by name and gives no value with DAC2 extracted. The whole of CI was not run again on the final commit within this session. Rows marked "verify" are those whose figures that run could not give in full.
+The figures below are from a clean-clone run of `.ci/run` with an empty HOME on commit afd5656, which holds both DACs rewired so that no node floats. They come from the schematic for the bias cell, OTA1, INT2 and the driver, and from the extracted netlists for the quantizer, DAC1 and DAC2, which are drawn. That run ended SIGNOFF FAIL on two items, which now stand on `signoff/pending`: mismatch sample 2 of loop_neg stopped with 'timestep too small' and gave no value, and the planted mid-scale case of the noise bench was not counted as caught, because the bench refuses its operating point and signoff counts a run with no value as an error rather than a failure.
 
 | row | figure | limit | result | bench |
 |---|---|---|---|---|
-| function_tt, dc_pos | bit-mean error at +0.25 FS | ±0.02 FS | -0.0020 FS at tt, -0.0005 FS at ss_cold (CI run), -0.0015 FS at ff_hot (rerun) | loop_pos |
-| dc_neg | bit-mean error at -0.5 FS | ±0.02 FS | +0.0039 FS at tt, +0.0044 FS at ff_hot (CI run), +0.0029 FS at ss_cold (rerun) | loop_neg |
-| dc_pos_mismatch, dc_neg_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | -0.0024 and +0.0049 FS worst of the samples that finished (CI run); one sample of each verify | loop_pos, loop_neg |
-| dac1_isi, dac2_isi | pulse charge after a 1 minus after a 0, extracted | ±0.1% | 0.094% (ss_cold), met, and 0.106% (ss_cold), **missed** | dac_isi |
-| ota_pm, ota_cmfb_pm | OTA1 phase margins | ≥ 55°, ≥ 50° | 59.6° and 54.4° (ff_hot), met | ota_loop |
+| function_tt, dc_pos | bit-mean error at +0.25 FS | ±0.02 FS | -0.0010 FS (tt), -0.0005 FS (ss_cold), -0.0015 FS (ff_hot), met | loop_pos |
+| dc_neg | bit-mean error at -0.5 FS | ±0.02 FS | +0.0024 FS (tt), +0.0015 FS (ss_cold), +0.0029 FS (ff_hot), met | loop_neg |
+| dc_pos_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | -0.0015 FS worst, met | loop_pos |
+| dc_neg_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | +0.0034 FS worst of four samples; sample 2 stopped with 'timestep too small', pending | loop_neg |
+| dac1_isi, dac2_isi | pulse charge after a 1 minus after a 0, extracted | ±0.1% | -0.0107% (ff_hot) and 0.0553% (ss_cold) worst, met | dac_isi |
+| ota_pm, ota_cmfb_pm | OTA1 phase margins | ≥ 55°, ≥ 50° | 59.8° and 54.8° (ff_hot), met | ota_loop |
 | int2_cmfb_pm | INT2 common-mode phase margin | ≥ 50° | 61.4° (ff_hot), met | int2_loop |
-| bias_pm | lowest margin of the master, replica and VDUMP1 loops | ≥ 50° | 58.9° (ss_cold), met | bias_loop |
-| bias_startup | settling after a 10 µs supply ramp | ≤ 20 µs | 6.9 µs (ff_hot), met | bias_startup |
-| noise | input-referred, 10 Hz to 10 kHz, `.noise` estimate | ≤ 30 µVrms | 19.92 (tt) and 21.32 (ff_hot), met; no figure at ss_cold with DAC1 extracted (18.74 on the schematic), pending | noise |
-| power | supply power at tt | ≤ 60 µW | 55.9 µW, met | loop_pos |
-| power_stretch | the same, stretch | ≤ 40 µW | 55.9 µW, missed (stretch) | loop_pos |
+| bias_pm | lowest margin of the master, replica and VDUMP1 loops | ≥ 50° | 58.4° (ff_hot), met | bias_loop |
+| bias_startup | settling after a 10 µs supply ramp | ≤ 20 µs | 7.1 µs (ff_hot), met | bias_startup |
+| noise | input-referred, 10 Hz to 10 kHz, `.noise` estimate | ≤ 30 µVrms | 18.80 (ss_cold) to 21.34 (ff_hot), met | noise |
+| power | supply power at tt | ≤ 60 µW | 56.1 µW, met | loop_pos |
+| power_stretch | the same, stretch | ≤ 40 µW | 56.1 µW, missed (stretch) | loop_pos |
 | sndr, sndr_stretch, model_agreement | real-number model | | not built yet | |
 | decimator rows | sinc3 decimator and its flow | | not built yet | |
 
-Rows of the project's own: overload recovery (periods after +1.2 FS steps back to 0, at most 64; 21, 36 and 31 periods on the schematic before the new bias, and not finished at tt in the CI run under the looser tolerance), the smallest Vds - Vdsat of OTA1 (5.3 mV at ff_hot) and of the bias cell (16.0 mV at tt) from the CI run, of DAC1 from its nets against the bias cell's matched devices (16.0 mV at ss_cold, schematic), and, on the schematic only, of INT2 and DAC2 (30.8 mV), INT2's Gm at the -2 dBFS x1 peak over its small-signal Gm (0.993), k2/k1 at tt (1.750) and INT2's DAC2 settling (9.42 ns at ss_cold). The noise row is met by the third recorded attempt, a bias and DAC1 reference chain in which every device that sets a DAC1 current stands on 0.2 V of rppd degeneration (design notes, Bias and DAC1 reference chain). The misses and the parts not built yet stand on `signoff/pending`, each with its reason.
+Rows of the project's own, from the same run: overload recovery (periods after +1.2 FS steps back to 0, at most 64) takes 35, 49 and 19 periods at tt, ss_cold and ff_hot. The smallest Vds - Vdsat is 5.0 mV for OTA1 (ff_hot), 16.0 mV for the bias cell (tt), 32.3 mV for DAC1 from its nets against the bias cell's matched devices (ss_cold), and 27.4 mV for INT2 and DAC2, DAC2 read through its nets against replicas in the bench (ff_hot). INT2's Gm at the -2 dBFS x1 peak is 0.993 of its small-signal Gm, k2/k1 is 1.752 at tt (1.723 to 1.754 over the corners), and INT2's DAC2 settling is 9.06, 10.21 and 8.62 ns, which misses the 10 ns at ss_cold and stands on the pending list. The noise row is met by the third recorded attempt, a bias and DAC1 reference chain in which every device that sets a DAC1 current stands on 0.2 V of rppd degeneration (design notes, Bias and DAC1 reference chain). The misses and the parts not built yet stand on `signoff/pending`, each with its reason.
 
 | cell | area | wiring | source |
 |---|---|---|---|
 | harquen_quantizer | 1274 µm² | 211 fF | signoff run of its own configuration |
-| harquen_dac1 | 32041 µm² | 1129 fF | the same |
-| harquen_dac2 | 2291 µm² | 140 fF | the same |
+| harquen_dac1 | 33338 µm² | 1144 fF | the same |
+| harquen_dac2 | 5364 µm² | 371 fF | the same |
 
-The range crossings, the bias supply sweep, the 50-sample DAC1 current run and the -2 dBFS swing runs are in the crossings document (`doc/crossings.rst`), failures too. In the CI run, a whole-loop run took 850 to 944 s of ngspice CPU with eight runs sharing eight cores, and the whole of CI takes about an hour, over the 40 minutes aimed at.
+The range crossings, the bias supply sweep, the 50-sample DAC1 current run and the -2 dBFS swing runs are in the crossings document (`doc/crossings.rst`), failures too; after the DACs were rewired only DAC1's crossing rows were run again. In the CI run, a whole-loop run took 976 to 1054 s of ngspice CPU with eight runs sharing eight cores, and the whole of CI took 56 minutes of wall time (3332 s), over the 40 minutes aimed at.
 
 ## Using it
 
