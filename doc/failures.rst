@@ -241,7 +241,7 @@ Loop run stopped with a longer maximum step
    To shorten CI, the loop decks took a 16 ns maximum step instead of 4 ns, which cut their Newton iterations by about 8% and gave the same bits at tt and at the other corners that were run. In the clean-clone CI run of afd5656, mismatch sample 2 of loop_neg at tt stopped at 39.65 µs with 'timestep too small' at node vref, on a clock edge, and gave no value, while the other 18 whole-loop runs finished. Every earlier stop of this kind also came at a clock edge, and their cause is not found. The row stands on the pending list.
 
 Planted mid-scale case counted as an error
-   With the noise row met at every corner, the planted case that drives the noise bench at mid-scale came off the pending list. Its bench refuses the operating point at every corner, as it should, but then gives no value, and signoff counts a row with no value as an error rather than a failure, so the case was not counted as caught. It is back on the pending list, and a planted case that moves the noise figure itself is the next step.
+   With the noise row met at every corner, the planted case that drives the noise bench at mid-scale came off the pending list. Its bench refuses the operating point at every corner, as it should, but then gives no value, and signoff counts a row with no value as an error rather than a failure, so the case was not counted as caught. It is back on the pending list, and a planted case that moves the noise figure itself is the next step. One was tried on a copy: the bias amplifier's input pair drawn at 8u/1u instead of 80u/10u raised the noise to 25.2, 23.6 and 27.0 µVrms (tt, ss_cold, ff_hot), still within 30 µVrms, so that slip is not one the row can catch, and it was not taken into the project.
 
 Loop runs stopped with a looser truncation tolerance
    To shorten CI, the loop decks took trtol=20, which gave the same bits as the default at tt for both inputs and about a fifth less CPU time. In the clean-clone CI run, four of the sixteen loop_pos and loop_neg runs (loop_pos at ff_hot and in one mismatch sample, loop_neg at ss_cold and in another) stopped with 'timestep too small' at a clock edge. The decks went back to the default tolerance, with which every loop run of this design had finished.
