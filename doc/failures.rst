@@ -238,7 +238,7 @@ Noise bench lost its DAC1 saturation check
    When the bench learned to read DAC1 through its nets, its check that every active DAC1 device is saturated was replaced by a check of DAC1's currents, which is weaker. The saturation check is back, from DAC1's nets against the Vdsat of the bias cell's matched devices, and gives 67 mV at tt and 27 mV at ff_hot with DAC1 extracted.
 
 Loop run stopped with a longer maximum step
-   To shorten CI, the loop decks took a 16 ns maximum step instead of 4 ns, which cut their Newton iterations by about 8% and gave the same bits at tt and at the other corners that were run. In the clean-clone CI run of afd5656, mismatch sample 2 of loop_neg at tt stopped at 39.65 µs with 'timestep too small' at node vref, on a clock edge, and gave no value, while the other 18 whole-loop runs finished. Every earlier stop of this kind also came at a clock edge, and their cause is not found. The row stands on the pending list.
+   To shorten CI, the loop decks took a 16 ns maximum step instead of 4 ns, which cut their Newton iterations by about 8% and gave the same bits at tt and at the other corners that were run. In the clean-clone CI run of afd5656, mismatch sample 2 of loop_neg at tt stopped at 39.65 µs with 'timestep too small' at node vref, on a clock edge, and gave no value, while the other 18 whole-loop runs finished. Rerun with a 4 ns step, the same sample finishes at +0.0029 FS. Every earlier stop of this kind also came at a clock edge, and their cause is not found. The row stands on the pending list until all 19 loop runs have been run with the 4 ns step.
 
 Planted mid-scale case counted as an error
    With the noise row met at every corner, the planted case that drives the noise bench at mid-scale came off the pending list. Its bench refuses the operating point at every corner, as it should, but then gives no value, and signoff counts a row with no value as an error rather than a failure, so the case was not counted as caught. It is back on the pending list, and a planted case that moves the noise figure itself is the next step. One was tried on a copy: the bias amplifier's input pair drawn at 8u/1u instead of 80u/10u raised the noise to 25.2, 23.6 and 27.0 µVrms (tt, ss_cold, ff_hot), still within 30 µVrms, so that slip is not one the row can catch, and it was not taken into the project.
