@@ -26,7 +26,7 @@ The figures below are from a clean-clone run of `.ci/run` with an empty HOME on 
 | function_tt, dc_pos | bit-mean error at +0.25 FS | ±0.02 FS | -0.0010 FS (tt), -0.0005 FS (ss_cold), -0.0015 FS (ff_hot), met | loop_pos |
 | dc_neg | bit-mean error at -0.5 FS | ±0.02 FS | +0.0024 FS (tt), +0.0015 FS (ss_cold), +0.0029 FS (ff_hot), met | loop_neg |
 | dc_pos_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | -0.0015 FS worst, met | loop_pos |
-| dc_neg_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | +0.0034 FS worst of four samples; sample 2 stopped with 'timestep too small', pending | loop_neg |
+| dc_neg_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | +0.0034 FS worst of four samples; sample 2 stopped with 'timestep too small' (it finishes at +0.0029 FS with a 4 ns maximum step instead of the decks' 16 ns), pending | loop_neg |
 | dac1_isi, dac2_isi | pulse charge after a 1 minus after a 0, extracted | ±0.1% | -0.0107% (ff_hot) and 0.0553% (ss_cold) worst, met | dac_isi |
 | ota_pm, ota_cmfb_pm | OTA1 phase margins | ≥ 55°, ≥ 50° | 59.8° and 54.8° (ff_hot), met | ota_loop |
 | int2_cmfb_pm | INT2 common-mode phase margin | ≥ 50° | 61.4° (ff_hot), met | int2_loop |
