@@ -258,6 +258,17 @@ foreach net {VGP VGN VDUMP1} {
 }
 
 # Metal3 from a strip's via at y to an output line at output_y, and along Metal4 to its column
+# A cascode fed from its unit's drain strap: a Metal3 run from the strap at strap_y to the cascode's
+# source strip at end_y, its gate bar, and a gate stub up to the cascode line's via at via_y
+proc cascode_feed {s1 strap_y end_y d0 d2 cx y w stub_top via_y} {
+    vias $s1 $strap_y 1 2
+    vias $s1 $end_y 0 2
+    rect metal3 [expr {$s1 - 0.15}] [expr {min($strap_y, $end_y) - 0.15}] [expr {$s1 + 0.15}] [expr {max($strap_y, $end_y) + 0.15}]
+    gate_bar $d0 $d2 $y $w
+    rect metal1 [expr {$cx - 0.3}] [expr {$y + $w / 2.0 + 0.115}] [expr {$cx + 0.3}] $stub_top
+    via via1 $cx $via_y
+}
+
 proc to_output {x y output_y net} {
     global output_x
     vias $x $y 0 2
@@ -288,14 +299,8 @@ foreach unit {1 2 3} {
     lappend drains $d0 $d2
 
     # the unit's drain strap up to the tap
-    set strap_y [expr {$y_source + 1.5}]
-    vias $s1 $strap_y 1 2
-    vias $s1 $rail_y 0 2
-    rect metal3 [expr {$s1 - 0.15}] [expr {$strap_y - 0.15}] [expr {$s1 + 0.15}] [expr {$rail_y + 0.15}]
-
-    gate_bar $d0 $d2 $y $w
-    rect metal1 [expr {$cx - 0.3}] [expr {$y + $w / 2.0 + 0.115}] [expr {$cx + 0.3}] [expr {$source_cascode_y + 0.15}]
-    via via1 $cx $source_cascode_y
+    cascode_feed $s1 [expr {$y_source + 1.5}] $rail_y $d0 $d2 $cx $y $w \
+        [expr {$source_cascode_y + 0.15}] $source_cascode_y
 }
 rect metal2 [expr {[lindex $source_x 1] - 0.3}] [expr {$source_cascode_y - 0.15}] \
     [expr {[lindex $source_x 3] + 0.3}] [expr {$source_cascode_y + 0.15}]
@@ -317,14 +322,8 @@ foreach unit {1 2 3} {
     lappend drains_n $d0 $d2
 
     # the unit's outer drain strip down to the cascode's source
-    set strap_y [expr {$y_sink + 1.5}]
-    vias $s1 $strap_y 1 2
-    vias $s1 $source_y 0 2
-    rect metal3 [expr {$s1 - 0.15}] [expr {$source_y - 0.15}] [expr {$s1 + 0.15}] [expr {$strap_y + 0.15}]
-
-    gate_bar $d0 $d2 $y $w
-    rect metal1 [expr {$cx - 0.3}] [expr {$y + $w / 2.0 + 0.115}] [expr {$cx + 0.3}] [expr {$y + $w / 2.0 + 0.6}]
-    via via1 $cx $sink_cascode_y
+    cascode_feed $s1 [expr {$y_sink + 1.5}] $source_y $d0 $d2 $cx $y $w \
+        [expr {$y + $w / 2.0 + 0.6}] $sink_cascode_y
 }
 tap_rail p [expr {[lindex $n_cascode_x 0] - 1.6}] [expr {[lindex $n_cascode_x end] + 1.6}] $n_cascode_rail_bottom $n_cascode_rail_top
 rect metal1 [expr {$left_vss - 0.3}] $n_cascode_rail_bottom [expr {$right_vss + 0.3}] $n_cascode_rail_top
