@@ -84,7 +84,7 @@ T {buffer, small load on the latch} 840 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -70 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {buffer, small load on the latch} 840 -90 0 0 0.15 0.15 {}
+T {buffer, small load on the latch} 840 -30 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 780 -220 2 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 -40 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 50 0 0 {name=MP13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -94,7 +94,7 @@ T {buffer, small load on the latch} 840 30 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 170 0 0 {name=MN11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {buffer, small load on the latch} 840 150 0 0 0.15 0.15 {}
+T {buffer, small load on the latch} 840 210 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 780 20 2 0 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 200 2 0 {name=l62 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -190 0 0 {name=MP12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -104,7 +104,7 @@ T {buffer} 1120 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -70 0 0 {name=MN10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {buffer} 1120 -90 0 0 0.15 0.15 {}
+T {buffer} 1120 -30 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 -220 2 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 -40 2 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 50 0 0 {name=MP14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -114,7 +114,7 @@ T {buffer} 1120 30 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 170 0 0 {name=MN12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {buffer} 1120 150 0 0 0.15 0.15 {}
+T {buffer} 1120 210 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 20 2 0 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 200 2 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 880 -130 0 0 {name=l75 sig_type=std_logic lab=a_p}
