@@ -34,28 +34,28 @@ VMHN dhn dhn_d 0
 xdac2 dlp_d dln_d dhp_d dhn_d pd p1 p0 nd n1 n0 vbp vbn vdd vss harquen_dac2
 
 * DAC2 replicas for the saturation check, because extraction renumbers DAC2's devices. Each has
-* the size of its DAC2 device. Its terminals on DAC2's outputs follow those nodes through E*, and
-* those on DAC2's inner nets take the sources VR*, which the check sets to the nets' voltages.
-* Keep the sizes with xschem/harquen_dac2.sch.
+* the size of its DAC2 device, and its terminals follow DAC2's nets through unity E sources, which
+* read the inner nets by their hierarchical names. A net missing from DAC2 leaves its E input
+* floating, and the operating point then fails. Keep the sizes with xschem/harquen_dac2.sch.
 ERDLP r_dlp 0 dlp_d 0 1
 ERDLN r_dln 0 dln_d 0 1
 ERDHP r_dhp 0 dhp_d 0 1
 ERDHN r_dhn 0 dhn_d 0 1
-VRsp r_sp 0 0.8
-VRsn r_sn 0 0.4
-VRxp1 r_xp1 0 0.8
-VRxp2 r_xp2 0 0.8
-VRxp3 r_xp3 0 0.8
-VRxn1 r_xn1 0 0.4
-VRxn2 r_xn2 0 0.4
-VRxn3 r_xn3 0 0.4
-VRvcp r_vcp 0 0.4
-VRvcn r_vcn 0 0.75
-VRmp_ref r_mp_ref 0 0.8
-VRmn_ref r_mn_ref 0 0.4
-VRdlr r_dlr 0 0.4
-VRdhr r_dhr 0 0.8
-VRvk r_vk 0 0.4
+ERsp r_sp 0 xdac2.sp 0 1
+ERsn r_sn 0 xdac2.sn 0 1
+ERxp1 r_xp1 0 xdac2.xp1 0 1
+ERxp2 r_xp2 0 xdac2.xp2 0 1
+ERxp3 r_xp3 0 xdac2.xp3 0 1
+ERxn1 r_xn1 0 xdac2.xn1 0 1
+ERxn2 r_xn2 0 xdac2.xn2 0 1
+ERxn3 r_xn3 0 xdac2.xn3 0 1
+ERvcp r_vcp 0 xdac2.vcp 0 1
+ERvcn r_vcn 0 xdac2.vcn 0 1
+ERmp_ref r_mp_ref 0 xdac2.mp_ref 0 1
+ERmn_ref r_mn_ref 0 xdac2.mn_ref 0 1
+ERdlr r_dlr 0 xdac2.dlr 0 1
+ERdhr r_dhr 0 xdac2.dhr 0 1
+ERvk r_vk 0 xdac2.vk 0 1
 XRMP1 r_sp vbp vdd vdd sg13_lv_pmos w=0.783u l=10u ng=1 m=1 as=0.26622p ad=0.26622p ps=2.246u pd=2.246u
 XRMN1 r_sn vbn vss vss sg13_lv_nmos w=0.419u l=20u ng=1 m=1 as=0.14246p ad=0.14246p ps=1.518u pd=1.518u
 XRMCP1 r_dln r_vcp r_xp1 r_xp1 sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -186,13 +186,9 @@ echo k2_over_k1 = $&k2_over_k1
 
 * saturation: lowest Vds - Vdsat over INT2 and DAC2 at x1 = 0 and at the 388 mV peak, X2 at 0 and
 * +-0.15 V per side, DAC2 in its dump, bit-1 and bit-0 states. INT2's devices are read by name.
-* DAC2's are read through its nets, Vds from the nets and Vdsat from its replicas, set to the
-* nets' voltages by a second operating point. Every DAC2 cascode conducts in every state, at
-* least its keeper's current. Left out are the DAC2 switches and its bias devices MBD3 and
-* MBP3, which work in triode by design. A net that cannot be read leaves dac2_read at 0, and
-* then no figure is printed.
+* DAC2's are read from replicas in this bench whose terminals follow DAC2's nets. Every DAC2 cascode conducts in every state, at least its keeper's current. Left out
+* are the DAC2 switches and its bias devices MBD3 and MBP3, which work in triode by design.
 set sat_margin = 1
-set dac2_read = 1
 foreach state 0 1 2
   alter VGPD dc=$vhigh
   alter VGND dc=0
@@ -222,14 +218,6 @@ foreach state 0 1 2
       alter VHN dc=0.6-$x2side
       op
 
-      * DAC2's inner nets onto its replicas, then the operating point again with them in place
-      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vk vcp vcn mp_ref mn_ref dlr dhr
-        let net_value = v(xdac2.$net)
-        set net_value = "$&net_value"
-        alter VR$net dc=$net_value
-      end
-      op
-
       let low = 1
       set low_device = none
       foreach device x1.xm1.nsg13_lv_nmos x1.xm2.nsg13_lv_nmos x1.xm3.nsg13_lv_nmos
@@ -251,46 +239,7 @@ foreach state 0 1 2
         end
       end
 
-      * DAC2: Vds from its nets, Vdsat from the replica of the same size. A net that cannot be
-      * read, or a replica more than 1 mV off its net, leaves net_read at 0.
-      let net_read = 0
-      let net_read = 1 + 0 * (v(xdac2.sp) + v(xdac2.sn) + v(xdac2.xp1) + v(xdac2.xp2)
-+ + v(xdac2.xp3) + v(xdac2.xn1) + v(xdac2.xn2) + v(xdac2.xn3) + v(xdac2.vk) + v(xdac2.vcp)
-+ + v(xdac2.vcn) + v(xdac2.mp_ref) + v(xdac2.mn_ref) + v(xdac2.dlr) + v(xdac2.dhr))
-      foreach net sp sn xp1 xp2 xp3 xn1 xn2 xn3 vk vcp vcn mp_ref mn_ref dlr dhr
-        if abs(v(xdac2.$net) - v(r_$net)) > 1e-3
-          let net_read = 0
-        end
-      end
-      if net_read < 1
-        set dac2_read = 0
-      end
-      let dac2_vds = vector(24)
-      let dac2_vds[0] = v(vdd) - v(xdac2.sp)
-      let dac2_vds[1] = v(xdac2.sn)
-      let dac2_vds[2] = v(xdac2.xp1) - v(dln_d)
-      let dac2_vds[3] = v(xdac2.xp2) - v(dlp_d)
-      let dac2_vds[4] = v(xdac2.xp3) - v(xdac2.dlr)
-      let dac2_vds[5] = v(dhp_d) - v(xdac2.xn1)
-      let dac2_vds[6] = v(dhn_d) - v(xdac2.xn2)
-      let dac2_vds[7] = v(xdac2.dhr) - v(xdac2.xn3)
-      let dac2_vds[8] = v(vdd) - v(xdac2.xp1)
-      let dac2_vds[9] = v(vdd) - v(xdac2.xp2)
-      let dac2_vds[10] = v(vdd) - v(xdac2.xp3)
-      let dac2_vds[11] = v(xdac2.xn1)
-      let dac2_vds[12] = v(xdac2.xn2)
-      let dac2_vds[13] = v(xdac2.xn3)
-      let dac2_vds[14] = v(vdd) - v(xdac2.vk)
-      let dac2_vds[15] = v(xdac2.vk)
-      let dac2_vds[16] = v(vdd) - v(xdac2.vcn)
-      let dac2_vds[17] = v(xdac2.vcn) - v(xdac2.mn_ref)
-      let dac2_vds[18] = v(xdac2.vcp)
-      let dac2_vds[19] = v(xdac2.mp_ref) - v(xdac2.vcp)
-      let dac2_vds[20] = v(xdac2.dlr)
-      let dac2_vds[21] = v(vdd) - v(xdac2.dlr)
-      let dac2_vds[22] = v(vdd) - v(xdac2.dhr)
-      let dac2_vds[23] = v(xdac2.dhr)
-      let k = 0
+      * DAC2 through its replicas, whose terminals follow DAC2's nets
       foreach device xrmp1.nsg13_lv_pmos xrmn1.nsg13_lv_nmos xrmcp1.nsg13_lv_pmos
 + xrmcp2.nsg13_lv_pmos xrmcp3.nsg13_lv_pmos xrmcn1.nsg13_lv_nmos xrmcn2.nsg13_lv_nmos
 + xrmcn3.nsg13_lv_nmos xrmkp1.nsg13_lv_pmos xrmkp2.nsg13_lv_pmos xrmkp3.nsg13_lv_pmos
@@ -298,12 +247,11 @@ foreach state 0 1 2
 + xrmkd.nsg13_lv_nmos xrmbp2.nsg13_lv_pmos xrmbr2.nsg13_lv_nmos xrmbn1.nsg13_lv_nmos
 + xrmbp1.nsg13_lv_pmos xrmrl1.nsg13_lv_nmos xrmrl2.nsg13_lv_nmos xrmrh1.nsg13_lv_pmos
 + xrmrh2.nsg13_lv_pmos
-        let vdsat = abs(@n.{$device}[vdss])
-        if dac2_vds[k] - vdsat < low
-          let low = dac2_vds[k] - vdsat
+        let margin = abs(@n.{$device}[vds]) - abs(@n.{$device}[vdss])
+        if margin < low
+          let low = margin
           set low_device = "replica $device"
         end
-        let k = k + 1
       end
       let low_mv = 1000 * low
       echo margin at x1 $x1side x2 $x2side per side, DAC2 $state_name: $&low_mv mV, $low_device
@@ -314,11 +262,7 @@ foreach state 0 1 2
   end
 end
 let sat_margin_mv = 1000 * $sat_margin
-if $dac2_read = 1
-  echo sat_margin_mv = $&sat_margin_mv
-else
-  echo "DAC2's nets could not all be read, so no saturation figure"
-end
+echo sat_margin_mv = $&sat_margin_mv
 
 * DAC2 step settling at x1 = 0 and at the -388 mV peak, where the DHP cascode carries least.
 * The figure is the last time the held X2P current is more than 5% of the step from its final value.

@@ -128,20 +128,18 @@ print i_source i_sink i_ref
 let unit_p = @n.xbias.xmu1.nsg13_lv_pmos[vdss]
 let cascode_p = @n.xbias.xmc0.nsg13_lv_pmos[vdss]
 let unit_n = @n.xbias.xmr.nsg13_lv_nmos[vdss]
-let dac1_margin = vector(12)
-let dac1_margin[0] = v(xdac1.ps1) - v(xdac1.pc1) - unit_p
-let dac1_margin[1] = v(xdac1.ps2) - v(xdac1.pc2) - unit_p
-let dac1_margin[2] = v(xdac1.ps3) - v(xdac1.pc3) - unit_p
-let dac1_margin[3] = v(xdac1.nc1) - v(xdac1.ns1) - unit_n
-let dac1_margin[4] = v(xdac1.nc2) - v(xdac1.ns2) - unit_n
-let dac1_margin[5] = v(xdac1.nc3) - v(xdac1.ns3) - unit_n
-let dac1_margin[6] = v(xdac1.pc1) - v(xdac1.sp) - cascode_p
-let dac1_margin[7] = v(xdac1.pc2) - v(xdac1.sp) - cascode_p
-let dac1_margin[8] = v(xdac1.pc3) - v(xdac1.sp) - cascode_p
-let dac1_margin[9] = v(xdac1.sn) - v(xdac1.nc1) - unit_n
-let dac1_margin[10] = v(xdac1.sn) - v(xdac1.nc2) - unit_n
-let dac1_margin[11] = v(xdac1.sn) - v(xdac1.nc3) - unit_n
-let dac1_margin_mv = 1e3 * vecmin(dac1_margin)
+let dac1_margin = 1
+foreach k 1 2 3
+  let m = v(xdac1.ps$k) - v(xdac1.pc$k) - unit_p
+  let dac1_margin = (dac1_margin + m - abs(dac1_margin - m)) / 2
+  let m = v(xdac1.nc$k) - v(xdac1.ns$k) - unit_n
+  let dac1_margin = (dac1_margin + m - abs(dac1_margin - m)) / 2
+  let m = v(xdac1.pc$k) - v(xdac1.sp) - cascode_p
+  let dac1_margin = (dac1_margin + m - abs(dac1_margin - m)) / 2
+  let m = v(xdac1.sn) - v(xdac1.nc$k) - unit_n
+  let dac1_margin = (dac1_margin + m - abs(dac1_margin - m)) / 2
+end
+let dac1_margin_mv = 1e3 * dac1_margin
 echo DAC1 smallest margin $&dac1_margin_mv mV
 if dac1_margin_mv < 0
   let ok = 0
