@@ -19,26 +19,28 @@ Harquen is a second-order continuous-time ΔΣ modulator for the sensor ADC of a
 
 ## Results
 
-The figures below are from a clean-clone run of `.ci/run` with an empty HOME on commit afd5656, which holds both DACs rewired so that no node floats. They come from the schematic for the bias cell, OTA1, INT2 and the driver, and from the extracted netlists for the quantizer, DAC1 and DAC2, which are drawn. That run ended SIGNOFF FAIL on two items, which now stand on `signoff/pending`: mismatch sample 2 of loop_neg stopped with 'timestep too small' and gave no value, and the planted mid-scale case of the noise bench was not counted as caught, because the bench refuses its operating point and signoff counts a run with no value as an error rather than a failure.
+The figures below are from a clean-clone run of `.ci/run` with an empty HOME on commit afd5656, which holds both DACs rewired so that no node floats. They come from the schematic for the bias cell, OTA1, INT2 and the driver, and from the extracted netlists for the quantizer, DAC1 and DAC2, which are drawn. In the table, "extracted core" means the quantizer, DAC1 and DAC2 from their extracted layouts with the bias cell, OTA1, INT2 and the driver from their schematics, and no figure comes from the model, which is not built yet. That run ended SIGNOFF FAIL on two items, which now stand on `signoff/pending`: mismatch sample 2 of loop_neg stopped with 'timestep too small' and gave no value, and the planted mid-scale case of the noise bench was not counted as caught, because the bench refuses its operating point and signoff counts a run with no value as an error rather than a failure.
 
-| row | figure | limit | result | bench |
-|---|---|---|---|---|
-| function_tt, dc_pos | bit-mean error at +0.25 FS | ±0.02 FS | -0.0010 FS (tt), -0.0005 FS (ss_cold), -0.0015 FS (ff_hot), met | loop_pos |
-| dc_neg | bit-mean error at -0.5 FS | ±0.02 FS | +0.0024 FS (tt), +0.0015 FS (ss_cold), +0.0029 FS (ff_hot), met | loop_neg |
-| dc_pos_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | -0.0015 FS worst, met | loop_pos |
-| dc_neg_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | +0.0034 FS worst of four samples; sample 2 stopped with 'timestep too small' (it finishes at +0.0029 FS with a 4 ns maximum step instead of the decks' 16 ns), pending | loop_neg |
-| dac1_isi, dac2_isi | pulse charge after a 1 minus after a 0, extracted | ±0.1% | -0.0107% (ff_hot) and 0.0553% (ss_cold) worst, met | dac_isi |
-| ota_pm, ota_cmfb_pm | OTA1 phase margins | ≥ 55°, ≥ 50° | 59.8° and 54.8° (ff_hot), met | ota_loop |
-| int2_cmfb_pm | INT2 common-mode phase margin | ≥ 50° | 61.4° (ff_hot), met | int2_loop |
-| bias_pm | lowest margin of the master, replica and VDUMP1 loops | ≥ 50° | 58.4° (ff_hot), met | bias_loop |
-| bias_startup | settling after a 10 µs supply ramp | ≤ 20 µs | 7.1 µs (ff_hot), met | bias_startup |
-| noise | input-referred, 10 Hz to 10 kHz, `.noise` estimate | ≤ 30 µVrms | 18.80 (ss_cold) to 21.34 (ff_hot), met | noise |
-| power | supply power at tt | ≤ 60 µW | 56.1 µW, met | loop_pos |
-| power_stretch | the same, stretch | ≤ 40 µW | 56.1 µW, missed (stretch) | loop_pos |
-| sndr, sndr_stretch, model_agreement | real-number model | | not built yet | |
-| decimator rows | sinc3 decimator and its flow | | not built yet | |
+| row | figure | limit | result | bench | run and netlist |
+|---|---|---|---|---|---|
+| function_tt, dc_pos | bit-mean error at +0.25 FS | ±0.02 FS | -0.0010 FS (tt), -0.0005 FS (ss_cold), -0.0015 FS (ff_hot), met | loop_pos | CI afd5656, extracted core |
+| dc_neg | bit-mean error at -0.5 FS | ±0.02 FS | +0.0024 FS (tt), +0.0015 FS (ss_cold), +0.0029 FS (ff_hot), met | loop_neg | CI afd5656, extracted core |
+| dc_pos_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | -0.0015 FS worst, met | loop_pos | CI afd5656, extracted core |
+| dc_neg_mismatch | the same under 5 mismatch samples at tt | ±0.02 FS | +0.0034 FS worst of four samples; sample 2 stopped with 'timestep too small' (it finishes at +0.0029 FS with a 4 ns maximum step instead of the decks' 16 ns), pending | loop_neg | CI afd5656, extracted core; the 4 ns rerun is `signoff sim ... loop_neg --samples 2` with the deck edited, not committed |
+| dac1_isi, dac2_isi | pulse charge after a 1 minus after a 0, extracted | ±0.1% | -0.0107% (ff_hot) and 0.0553% (ss_cold) worst, met | dac_isi | CI afd5656, extracted quantizer and DACs |
+| ota_pm, ota_cmfb_pm | OTA1 phase margins | ≥ 55°, ≥ 50° | 59.8° and 54.8° (ff_hot), met | ota_loop | CI afd5656, schematic |
+| int2_cmfb_pm | INT2 common-mode phase margin | ≥ 50° | 61.4° (ff_hot), met | int2_loop | CI afd5656, schematic |
+| bias_pm | lowest margin of the master, replica and VDUMP1 loops | ≥ 50° | 58.4° (ff_hot), met | bias_loop | CI afd5656, schematic |
+| bias_startup | settling after a 10 µs supply ramp | ≤ 20 µs | 7.1 µs (ff_hot), met | bias_startup | CI afd5656, schematic |
+| noise | input-referred, 10 Hz to 10 kHz, `.noise` estimate | ≤ 30 µVrms | 18.80 (ss_cold) to 21.34 (ff_hot), met | noise | CI afd5656, DAC1 extracted, the rest schematic |
+| power | supply power at tt | ≤ 60 µW | 56.1 µW, met | loop_pos | CI afd5656, extracted core |
+| power_stretch | the same, stretch | ≤ 40 µW | 56.1 µW, missed (stretch) | loop_pos | CI afd5656, extracted core |
+| sndr, sndr_stretch, model_agreement | real-number model | | not built yet | | none |
+| decimator rows | sinc3 decimator and its flow | | not built yet | | none |
 
-Rows of the project's own, from the same run: overload recovery (periods after +1.2 FS steps back to 0, at most 64) takes 35, 49 and 19 periods at tt, ss_cold and ff_hot. The smallest Vds - Vdsat is 5.0 mV for OTA1 (ff_hot), 16.0 mV for the bias cell (tt), 32.3 mV for DAC1 from its nets against the bias cell's matched devices (ss_cold), and 27.4 mV for INT2 and DAC2, DAC2 read through its nets against replicas in the bench (ff_hot). INT2's Gm at the -2 dBFS x1 peak is 0.993 of its small-signal Gm, k2/k1 is 1.752 at tt (1.723 to 1.754 over the corners), and INT2's DAC2 settling is 9.06, 10.21 and 8.62 ns, which misses the 10 ns at ss_cold and stands on the pending list. The noise row is met by the third recorded attempt, a bias and DAC1 reference chain in which every device that sets a DAC1 current stands on 0.2 V of rppd degeneration (design notes, Bias and DAC1 reference chain). The misses and the parts not built yet stand on `signoff/pending`, each with its reason.
+Six leaf schematics were redrawn as wired circuits after that run, and int2_gm and the noise bench were simplified. The netlists are unchanged (sorted device lines identical, netgen "Circuits match uniquely"), and int2_gm at all three corners and noise at tt, rerun with `signoff sim`, give the same figures.
+
+Rows of the project's own, from the same run (int2_gm and dac1_saturation from the schematic of INT2 and the bias cell with DAC2 and DAC1 extracted): overload recovery (periods after +1.2 FS steps back to 0, at most 64) takes 35, 49 and 19 periods at tt, ss_cold and ff_hot. The smallest Vds - Vdsat is 5.0 mV for OTA1 (ff_hot), 16.0 mV for the bias cell (tt), 32.3 mV for DAC1 from its nets against the bias cell's matched devices (ss_cold), and 27.4 mV for INT2 and DAC2, DAC2 read through its nets against replicas in the bench (ff_hot). INT2's Gm at the -2 dBFS x1 peak is 0.993 of its small-signal Gm, k2/k1 is 1.752 at tt (1.723 to 1.754 over the corners), and INT2's DAC2 settling is 9.06, 10.21 and 8.62 ns, which misses the 10 ns at ss_cold and stands on the pending list. The noise row is met by the third recorded attempt, a bias and DAC1 reference chain in which every device that sets a DAC1 current stands on 0.2 V of rppd degeneration (design notes, Bias and DAC1 reference chain). The misses and the parts not built yet stand on `signoff/pending`, each with its reason.
 
 | cell | area | wiring | source |
 |---|---|---|---|
