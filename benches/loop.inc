@@ -30,6 +30,7 @@ XFF dout_q dout_qn clk dout vddff vddff 0 sg13g2_dfrbp_1
 .ic v(xdut.xquant.out_p)={vdd} v(xdut.xquant.out_n)=0 v(dout)=0 v(xdut.qb)={vdd}
 .ic v(xdut.xdrv.bit)=0 v(xdut.xdrv.bitb)={vdd}
 
-* Truncation tolerances stay at the configuration's values. A looser chgtol (3e-14) or trtol (20)
-* stops some runs with 'timestep too small' at a clock edge.
+* Truncation tolerances stay at the configuration's values and the decks keep a 4 ns maximum step.
+* A looser chgtol (3e-14) or trtol (20), or a 16 ns step, stops some runs with 'timestep too small'
+* at a clock edge.
 .option method=gear

@@ -9,7 +9,7 @@ VINN inn_s 0 {0.6 - vin_fs*fs/2}
 .control
 set num_threads=1
 save v(dout) v(vdd) i(VDD) v(xdut.vgp) v(xdut.vgn)
-tran 1n 62.3047u 0 16n
+tran 1n 62.3047u 0 4n
 
 * a start that is not at rest gives no figures
 let start_mv = 1000 * abs(v(xdut.vgp)[0] - v(xdut.vgn)[0])

@@ -9,7 +9,7 @@ VINN inn_s 0 PWL(0 {0.6 - 1.2*fs/2} {step_time} {0.6 - 1.2*fs/2} {step_time + 1n
 .control
 set num_threads=1
 save v(dout) v(xdut.vgp) v(xdut.vgn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 1n 50.3906u 0 16n
+tran 1n 50.3906u 0 4n
 
 * a start that is not at rest gives no figures
 let start_mv = 1000 * abs(v(xdut.vgp)[0] - v(xdut.vgn)[0])

@@ -90,22 +90,22 @@ op
 echo "trimmed inputs $positive V and $negative V"
 print v(x1p) v(x1n) v(vgp) v(vgn) v(vdump1)
 
-* operating-point checks; the noise analysis runs only if every one holds
-let ok = 1
+* operating-point checks, counted in op_checks_failed
+let failed = 0
 if abs(v(x1p) - v(vref)) > 0.05
-  let ok = 0
+  let failed = failed + 1
   echo "check failed: x1p is more than 50 mV from VREF"
 end
 if abs(v(x1n) - v(vref)) > 0.05
-  let ok = 0
+  let failed = failed + 1
   echo "check failed: x1n is more than 50 mV from VREF"
 end
 if abs(v(vgp) - v(vdump1)) > 5m
-  let ok = 0
+  let failed = failed + 1
   echo "check failed: VGP is more than 5 mV from VDUMP1"
 end
 if abs(v(vgn) - v(vdump1)) > 5m
-  let ok = 0
+  let failed = failed + 1
   echo "check failed: VGN is more than 5 mV from VDUMP1"
 end
 * DAC1 through its nets, because extraction renumbers its devices: the source pushes into VGN and
@@ -114,11 +114,11 @@ let i_source = -i(VDACGN)
 let i_sink = i(VDACGP)
 let i_ref = i(VR1REF)
 if abs(i_source/i_ref - 1) > 0.01 or abs(i_sink/i_ref - 1) > 0.01 or abs(i_source/i_sink - 1) > 0.01
-  let ok = 0
+  let failed = failed + 1
   echo "check failed: DAC1 currents are not VREF over R1"
 end
 if abs(i(VDACDUMP)) > 1n
-  let ok = 0
+  let failed = failed + 1
   echo "check failed: DAC1 dumps current"
 end
 print i_source i_sink i_ref
@@ -142,25 +142,24 @@ end
 let dac1_margin_mv = 1e3 * dac1_margin
 echo DAC1 smallest margin $&dac1_margin_mv mV
 if dac1_margin_mv < 0
-  let ok = 0
+  let failed = failed + 1
   echo "check failed: a DAC1 unit or cascode is not saturated"
 end
 foreach device n.xint1.xota.xm1.nsg13_lv_nmos n.xint1.xota.xm2.nsg13_lv_nmos n.xint1.xota.xm3.nsg13_lv_nmos n.xint1.xota.xm4.nsg13_lv_pmos n.xint1.xota.xm5.nsg13_lv_pmos n.xint1.xota.xm6.nsg13_lv_pmos n.xint1.xota.xm7.nsg13_lv_pmos n.xint1.xota.xm8.nsg13_lv_pmos n.xint1.xota.xm9.nsg13_lv_pmos n.xint1.xota.xm10.nsg13_lv_nmos n.xint1.xota.xm11.nsg13_lv_nmos n.xint1.xota.xm12.nsg13_lv_nmos n.xint1.xota.xm13.nsg13_lv_nmos n.xint1.xota.xm14.nsg13_lv_nmos
   let margin = @{$device}[vds] - @{$device}[vdss]
   if margin < 0
-    let ok = 0
+    let failed = failed + 1
     echo "check failed: $device is not saturated"
   end
 end
 
-if ok > 0
-  echo "operating point checked: OTA1 outputs at VREF, virtual grounds at VDUMP1, DAC1 currents, OTA1 saturated"
-  noise v(x1p,x1n) vinp dec 20 10 10k 1
+echo op_checks_failed = $&failed
 
-  * the integrated plot is current after the analysis; every device's term goes to a file of its own
-  print all > noise_terms.txt
-else
-  echo "noise bench: operating point check failed, no noise analysis"
-end
+* The analysis runs even when a check fails, because an input pair or DAC off its operating point
+* then shows in the noise figure as well as in the count.
+noise v(x1p,x1n) vinp dec 20 10 10k 1
+
+* the integrated plot is current after the analysis; every device's term goes to a file of its own
+print all > noise_terms.txt
 .endc
 .end

@@ -54,13 +54,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M31 l=20u w=4u ng=1 m=1 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {VT unit diode, near weak inversion} 50 414 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M5 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M5 l=4u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=23.4u pd=23.4u}
+as=3.74p ad=3.74p ps=25.74u pd=25.74u}
 T {3 uA top source, fingers as M14} 50 -466 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=M6 l=4u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=M6 l=4u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=23.4u pd=23.4u}
+as=3.74p ad=3.74p ps=25.74u pd=25.74u}
 T {matched to M5} 850 -466 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=M7 l=350n w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -107,7 +107,7 @@ T {one VT unit into the PL master} 450 414 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 260 0 0 {name=M14 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {master diode, 1:9 into M5 and M6} 450 294 0 0 0.2 0.2 {}
+T {master diode, 1:10 into M5 and M6} 450 294 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 380 0 0 {name=M15 l=20u w=250n ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.085p ad=0.085p ps=1.18u pd=1.18u}
