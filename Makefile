@@ -19,9 +19,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 all: netlists layout $(VENV)/.installed
 
+# pydsm, the outside reference for the SNDR measurement, builds only where libopenblas-dev is installed
 $(VENV)/.installed:
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest pydsm
 	touch $@
 
 netlists: $(NETLISTS)

@@ -59,11 +59,17 @@ Two commands do all the set-up on a fresh machine that has the PDK and the EDA t
 | `make sim` | netlists the schematics and runs the whole modulator on transistors at the typical corner with a +0.25 FS input, printing its bit mean and error |
 | `make test` | runs pytest and then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the system packages (make, procps, python3-venv) and calls `make test`. The Makefile puts numpy and pytest into a venv of its own under `build/`, first on PATH, so that signoff's post scripts use it too.
+`.ci/run` installs the system packages (make, procps, python3-venv, gcc and libopenblas-dev) and calls `make test`. The Makefile puts numpy, pytest and pydsm into a venv of its own under `build/`, first on PATH, so that signoff's post scripts use it too. pydsm builds from source there and needs libopenblas-dev.
 
 ### signoff
 
 The project needs `signoff`, its sign-off tool, on PATH. It simulates every bench at the corners and under mismatch and holds each figure to the specification's limits in `signoff/harquen.limits.toml`, which is a verbatim copy of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, where each row gives its reason.
+
+### SNDR measurement
+
+`harquen/sndr.py` measures the in-band SNDR of a bit record (`python3 -m harquen.sndr BITS --tone HZ`). It maps the bits to ±1, takes a periodic Hann window over the whole record, and counts the tone's bin and one bin each side as signal. Every other bin up to 10 kHz is noise and distortion, except DC and its two leakage bins. The tone must sit exactly on a bin, and the record must hold at least 4096 bits of 0 and 1.
+
+The outside reference is pydsm's ideal second-order loop (NTF (1 - 1/z)², 1-bit quantizer). At -6 dBFS, with 2^16 bits and the tone at bin 26 (1015.6 Hz), its stream measures 85.27 dB, and the project's behavioural loop (`harquen/design.py`, RZ pulses in the high half, k1 = 2, k2 = 3.5) measures 85.90 dB on the same record length. Both are model figures from `tests/test_sndr.py`, which requires them to agree within 1 dB.
 
 ## Layout of the repository
 
@@ -73,7 +79,7 @@ The project needs `signoff`, its sign-off tool, on PATH. It simulates every benc
 | `spice/` | the top level `harquen.spice` and the estimated wire loads |
 | `layout/` | Magic scripts that draw the quantizer and both DACs, their shared drawing steps and the plot script |
 | `benches/` | ngspice testbenches, one for each row |
-| `harquen/` | design script, bit-mean measurement, run-time report |
+| `harquen/` | design script, bit-mean and SNDR measurements, run-time report |
 | `signoff/` | configuration, limits and the pending list |
 | `tests/` | pytest cases, planted faults |
 | `sweeps/` | configuration of the range crossings and long sweeps, run by make targets outside CI |
