@@ -66,7 +66,7 @@ Blocks
    * - ``harquen_ota``
      - Two-stage Miller fully differential OTA for integrator 1, about 18 µA. NMOS input pair W=40u L=4u on a 4 µA tail, PMOS second stage at about 6 µA per side, 0.5 pF Miller capacitors with nulling resistors (17 MHz unity-gain crossing at tt), and resistive CMFB through 1.5 MΩ sense resistors bypassed by 0.22 pF.
    * - ``harquen_int2``
-     - Degenerated NMOS pair (16u/1u, Rdeg = 1490 µm of rppd, 757 kΩ at tt, between the sources) on 1.5 µA tails per side, folded into cascoded outputs on C2 = 5 pF per side. The tails, the top-source master and the CMFB tails all mirror one local line (VT): a 0.3 µA VBP slave into a wide diode near weak inversion. The tails then need little room at the low x1 peak, and the 3 µA top sources keep a fixed ratio to them at every corner, so the PMOS cascode still carries 0.37 µA at ss_cold when x1 is at its peak and DAC2 sinks from the same side. The PMOS cascode sources (DHP, DHN) and the NMOS cascode sources (DLP, DLN) are brought out for DAC2. The cascodes are small and short (4u/0.35u PMOS, 4u/2u NMOS), so that a DAC2 step reaches the output within 10 ns. The NMOS cascode gate is a replica of the cascode standing on an rppd resistor, which holds DLP and DLN at about 0.24 V at every corner, because the bias current times the resistance does not follow the corner. Its DC gain is 44.6 to 46.2 dB over the corners (``int2_gm``, schematic), below the 50 dB of the plan (see the design failure notes). INT2 and DAC2 together draw 2.5 µA more than in the first cut, and the modulator takes 52.5 µW at tt (``loop_pos``, schematic).
+     - Degenerated NMOS pair (16u/1u, Rdeg = 1490 µm of rppd, 757 kΩ at tt, between the sources) on 1.5 µA tails per side, folded into cascoded outputs on C2 = 5 pF per side. The tails, the top-source master and the CMFB tails all mirror one local line (VT): a 0.3 µA VBP slave into a wide diode near weak inversion. The tails then need little room at the low x1 peak, and the 3 µA top sources keep a fixed ratio to them at every corner, so the PMOS cascode still carries current at ss_cold when x1 is at its peak and DAC2 sinks from the same side. The PMOS cascode sources (DHP, DHN) and the NMOS cascode sources (DLP, DLN) are brought out for DAC2. The cascodes are small and short (4u/0.35u PMOS, 4u/2u NMOS), so that a DAC2 step reaches the output within 10 ns. The NMOS cascode gate is a replica of the cascode standing on an rppd resistor, which holds DLP and DLN at about 0.24 V at every corner, because the bias current times the resistance does not follow the corner. Its DC gain is 42.8 to 44.3 dB at tt, ss_cold and ff_hot (``int2_gm``, schematic), below the 50 dB of the plan (see the design failure notes). INT2 and DAC2 together draw 2.5 µA more than in the first cut, and the modulator takes 52.5 µW at tt (``loop_pos``, schematic).
    * - ``harquen_quantizer``
      - StrongARM latch with a 3u/2u input pair, two inverters per side and a NAND SR latch. It evaluates while CKQ is high.
    * - ``harquen_dac1``
@@ -78,7 +78,7 @@ Blocks
 
 In the first cut every DAC branch had its switch below a cascode of its own. The node between them floats while its branch is idle and sinks by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. With the degenerated DAC1 units and their larger cascodes this put DAC1's pulse-charge step at 0.094% (ss_cold, extracted). DAC1 now keeps its cascodes conducting and switches at its outputs, so that no node floats in any phase, and its step on ``dac_isi`` is -0.0045% (tt), -0.0038% (ss_cold) and -0.0144% (ff_hot) with the drawn cells extracted. The switches sit at about 0.6 V, where an NMOS with its bulk at VSS has too little overdrive at ss_cold (115 mV of drop at 3 µA for 2u), so the sink side's switches are PMOS too, on the P drives, each side's three in one well on its common node. They drop 14 mV at ss_cold.
 
-DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages, and the step on ``dac_isi`` went to -0.18%. DAC2 keeps its switches above its cascodes and gets a keeper on each switch node instead. Its step is now 0.013% (tt), 0.055% (ss_cold) and -0.011% (ff_hot), extracted, with the rewired DAC1. The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which slows INT2's DAC2 settling at ss_cold to 10.21 ns against the 10 ns aimed at (``int2_gm``, DAC2 extracted).
+DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages, and the step on ``dac_isi`` went to -0.18%. DAC2 keeps its switches above its cascodes and gets a keeper on each switch node instead. Its step is now 0.013% (tt), 0.055% (ss_cold) and -0.011% (ff_hot), extracted, with the rewired DAC1. The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which slowed INT2's DAC2 settling at ss_cold to 10.21 ns against the 10 ns aimed at, while INT2's top sources were drawn 1:9 (2.7 µA). At the 1:10 that the cell was designed for (3 µA), a DAC2 step settles in 7.33, 7.39 and 8.03 ns at tt, ss_cold and ff_hot (``int2_gm``, INT2 schematic, DAC2 extracted).
 
 Bias and DAC1 reference chain
 -----------------------------
