@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # xschem runs that start together can exit 1 without a netlist unless HOME has .xschem
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout plots sim test pytest signoff clean crossings dr2 dr4 dr6
+.PHONY: all netlists layout plots sim test pytest signoff clean crossings dr2 dr4 dr6 power
 
 all: netlists layout $(VENV)/.installed
 
@@ -87,3 +87,6 @@ dr4: netlists $(VENV)/.installed
 
 dr6: netlists $(VENV)/.installed
 	signoff sim $(SWEEPS) loop_swing --corner ss_cold,ff_hot --samples 0 -j 2 --out build/sweeps/dr6
+
+power: netlists $(VENV)/.installed
+	signoff sim $(SWEEPS) power_blocks --corner tt --samples 0 --out build/sweeps/power
