@@ -1,0 +1,65 @@
+// Harquen sinc3 decimator by 128: turns the modulator's 1-bit DOUT stream at 2.56 MHz into a signed
+// 23-bit word at 20 kHz. Each bit counts as +1 (DOUT = 1) or -1 (DOUT = 0) and feeds three integrators
+// that run at the bit rate; every 128th clock three combs take the differences of the last integrator
+// at the word rate and load the word, with valid high for that one clock. The word is the sum of the
+// last 382 bits weighted by the sinc3 impulse response, so it spans -2^21 (all zeros) to +2^21 (all ones).
+//
+// Timing: dout is read on the rising edge of clk (DOUT changes shortly after the falling edge). After
+// rst_n rises, the rising edge that reads bit 128m+127 (m = 0, 1, ...) loads word m, which covers bits
+// 128m-254 to 128m+127 (bits before the reset count as 0), and valid is high from that edge to the
+// next. rst_n is asynchronous and active low, clears every register, and is released between edges.
+// All registers are 23 bits wide and wrap: the word is exact because its range fits in 23 bits.
+
+module harquen_sinc3 (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               dout,
+    output logic signed [22:0] data,
+    output logic               valid
+);
+
+    localparam int W = 23;
+
+    logic        [6:0]   phase;           // bit count within a word
+    logic signed [W-1:0] i1, i2, i3;      // integrators
+    logic signed [W-1:0] d1, d2, d3;      // comb delays, one word back
+    logic signed [W-1:0] s1, s2, s3;      // integrators after this bit
+    logic signed [W-1:0] c1, c2, c3;      // comb outputs
+
+    // integrators, each taking this clock's sum of the one before
+    assign s1 = i1 + (dout ? W'(1) : {W{1'b1}});
+    assign s2 = i2 + s1;
+    assign s3 = i3 + s2;
+
+    // combs at the word rate
+    assign c1 = s3 - d1;
+    assign c2 = c1 - d2;
+    assign c3 = c2 - d3;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= '0;
+            i1    <= '0;
+            i2    <= '0;
+            i3    <= '0;
+            d1    <= '0;
+            d2    <= '0;
+            d3    <= '0;
+            data  <= '0;
+            valid <= 1'b0;
+        end else begin
+            phase <= phase + 7'd1;
+            i1    <= s1;
+            i2    <= s2;
+            i3    <= s3;
+            valid <= (phase == 7'd127);
+            if (phase == 7'd127) begin
+                d1   <= s3;
+                d2   <= c1;
+                d3   <= c2;
+                data <= c3;
+            end
+        end
+    end
+
+endmodule
