@@ -14,7 +14,7 @@ module harquen_sinc3 (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               dout,
-    output logic signed [22:0] data,
+    output logic        [22:0] data,    // two's complement
     output logic               valid
 );
 
@@ -26,8 +26,9 @@ module harquen_sinc3 (
     logic signed [W-1:0] s1, s2, s3;      // integrators after this bit
     logic signed [W-1:0] c1, c2, c3;      // comb outputs
 
-    // integrators, each taking this clock's sum of the one before
-    assign s1 = i1 + (dout ? W'(1) : {W{1'b1}});
+    // integrators, each taking this clock's sum of the one before; DOUT = 1 adds 000...01 (+1),
+    // DOUT = 0 adds 111...11 (-1)
+    assign s1 = i1 + {{(W-1){~dout}}, 1'b1};
     assign s2 = i2 + s1;
     assign s3 = i3 + s2;
 
