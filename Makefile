@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # xschem runs that start together can exit 1 without a netlist unless HOME has .xschem
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout plots sim test pytest signoff clean crossings dr2 dr4 dr6
+.PHONY: all netlists layout plots sim test pytest signoff clean crossings dr2 dr4 dr6 decimator decimator-flow
 
 all: netlists layout $(VENV)/.installed
 
@@ -70,6 +70,13 @@ signoff: netlists layout $(VENV)/.installed
 
 sim: netlists layout $(VENV)/.installed
 	signoff sim signoff/harquen.toml loop_pos --corner tt --samples 0
+
+# sinc3 decimator: its Icarus benches (seconds), and its OpenROAD flow with slack at each corner (minutes, two threads)
+decimator: $(VENV)/.installed
+	signoff sim signoff/harquen.toml decimator --out build/decimator
+
+decimator-flow: $(VENV)/.installed
+	signoff sim signoff/harquen.toml decimator_flow --out build/decimator_flow
 
 # Long runs outside CI; each leaves its figures in build/sweeps/NAME and doc/crossings.rst records them
 SWEEPS := sweeps/harquen_sweeps.toml
