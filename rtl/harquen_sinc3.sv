@@ -1,14 +1,8 @@
-// Harquen sinc3 decimator by 128: turns the modulator's 1-bit DOUT stream at 2.56 MHz into a signed
-// 23-bit word at 20 kHz. Each bit counts as +1 (DOUT = 1) or -1 (DOUT = 0) and feeds three integrators
-// that run at the bit rate; every 128th clock three combs take the differences of the last integrator
-// at the word rate and load the word, with valid high for that one clock. The word is the sum of the
-// last 382 bits weighted by the sinc3 impulse response, so it spans -2^21 (all zeros) to +2^21 (all ones).
-//
-// Timing: dout is read on the rising edge of clk (DOUT changes shortly after the falling edge). After
-// rst_n rises, the rising edge that reads bit 128m+127 (m = 0, 1, ...) loads word m, which covers bits
-// 128m-254 to 128m+127 (bits before the reset count as 0), and valid is high from that edge to the
-// next. rst_n is asynchronous and active low, clears every register, and is released between edges.
-// All registers are 23 bits wide and wrap: the word is exact because its range fits in 23 bits.
+// Harquen sinc3 decimator by 128: it turns the modulator's DOUT stream at 2.56 MHz into a 23-bit
+// two's-complement word at 20 kHz, counting each bit as +1 (DOUT = 1) or -1 (DOUT = 0). Three
+// integrators run at the bit rate, and on every 128th rising edge three combs take their differences
+// and load the word, with valid high for that one clock. The word spans -2^21 to +2^21 exactly, so
+// every register is 23 bits and may wrap.
 
 module harquen_sinc3 (
     input  logic               clk,
