@@ -254,3 +254,9 @@ Noise bench DAC1 steered to the wrong branch at ff_hot
 
 INT2's DAC2 step settled slowly at ss_cold
    DAC2's N keepers draw 11.5 to 40 nA through INT2's PMOS cascodes, which carry least when x1 is at its -388 mV peak and DAC2 sinks from the same side. A DAC2 step then took 10.21 ns to settle at ss_cold against the 10 ns aimed at. The top sources were drawn 1:9 to their master, 2.7 µA where the cell's notes and its cascode replica assume 3 µA. At 1:10 the step settles in 7.33, 7.39 and 8.03 ns (tt, ss_cold, ff_hot) and k2/k1 is 1.752 at tt, while the lowest saturation margin falls from 29.7 to 26.0 mV at ss_cold and INT2's DC gain from 44.4 to 46.2 dB to 42.8 to 44.3 dB (``int2_gm``, schematic, DAC2 extracted).
+
+Real-number model and its benches
+---------------------------------
+
+Kit flip-flop refused as a cell of a command bench
+   The agreement bench runs the loop decks, whose DOUT drives the kit's sg13g2_dfrbp_1. Listed among the bench's cells, it made signoff look for a schematic netlist of its own in ``build/xschem`` and give no run. The bench now includes the kit's standard-cell netlist itself, after the corner's header and cells.
