@@ -1,11 +1,10 @@
 `timescale 1ns / 1fs
 
 // Real-number model of the Harquen modulator. Integrator 1 takes the input through R1 and the
-// source resistance into C1, integrator 2 takes x1 through INT2's Gm into C2 with a leak for its
-// finite DC gain, and both take return-to-zero DAC pulses in the high half of the clock. The
-// quantizer samples x2 after each falling CLK edge, and its decision drives the next pulses if it
-// arrives before they start. Every value is measured on the circuit at one corner and read at
-// time 0 from the parameter file named by +params=.
+// source resistance into C1, and integrator 2 takes x1 through INT2's Gm into C2, leaking by its
+// finite DC gain. Both take return-to-zero DAC pulses in the high half of the clock, driven by the
+// quantizer's decision on x2 after the falling edge, with every value read at time 0 from the
+// measured parameter file named by +params=.
 module harquen_model (
     input  wire clk,
     input  real vin,            // differential input at the source, V
