@@ -197,25 +197,38 @@ Every figure in this section is a model figure with transistor-measured paramete
 
 Unlike the ratio of ``int2_gm``, which takes C1 at its drawn 12 pF, the effective k2/k1 here holds C1 at the capacitor corner (13.20 pF at ss_cold, 10.81 pF at ff_hot), so the RC factor moves it by +10% and -12%, within the ±20% that the loop tolerates. The thermal noise costs about 5 dB at every corner, and the rest is quantization noise, which the single-bit loop's idle patterns and INT2's leak raise above the ideal second-order figure. With INT2's DC gain raised from the measured 44.3 dB to 50 dB and 60 dB in the tt parameter file, the noiseless SNDR at tt is 84.97 dB and 85.48 dB against 84.74 dB (scratch runs of the model, not a bench), so INT2's gain costs about 0.7 dB. The stretch of 80 dB is met at ss_cold only.
 
-At tt the model agrees with the transistor loop to within 0.0005 FS (``agreement``, transistor loops with the extracted core).
+At tt and ss_cold the model agrees with the transistor loop to within 0.0005 FS (``agreement``, transistor loops with the extracted core). The ss_cold figures come from the same command with ``--corner ss_cold --out build/w/agree_ss_cold``, and ff_hot has not been run.
 
 .. list-table::
    :header-rows: 1
 
    * - input
+     - corner
      - transistor bit mean
      - model bit mean
      - model minus transistor
    * - +0.25 FS
+     - tt
      - +0.24902 FS
      - +0.24902 FS
      - 0.00000 FS
    * - -0.5 FS
+     - tt
      - -0.49805 FS
      - -0.49756 FS
      - +0.00049 FS
+   * - +0.25 FS
+     - ss_cold
+     - +0.25000 FS
+     - +0.25000 FS
+     - 0.00000 FS
+   * - -0.5 FS
+     - ss_cold
+     - -0.49854 FS
+     - -0.49854 FS
+     - 0.00000 FS
 
-``mean_diff_fs`` is +0.00049 FS against the ±0.015 FS of the specification. Both bit means carry the -0.43% gain error of the untrimmed circuit.
+``mean_diff_fs`` is +0.00049 FS at tt and 0 at ss_cold against the ±0.015 FS of the specification. Both bit means carry the -0.43% gain error of the untrimmed circuit.
 
 The planted fault ``dac2_nrz_coefficient`` draws DAC2's source and sink at 3/7 of their widths, as if DAC2 were sized for the NRZ coefficient k2 = 1.5. I_D2 falls to 0.201 µA, k2/k1 to 0.82, and the SNDR at tt to 56.02 dB (57.22 dB without noise), below the 74 dB of the row (``signoff sim signoff/harquen.toml model --corner tt`` on a patched copy, rebuilt with ``make netlists layout``).
 
