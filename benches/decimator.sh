@@ -7,10 +7,14 @@ out="${SIGNOFF_DIR:-build/decimator}"
 mkdir -p "$out"
 rtl=rtl/harquen_sinc3.sv
 
-# 1. the modulator stream: for now the behavioural loop of harquen/design.py, -6 dBFS 1 kHz tone,
-#    33024 bits (258 words), no randomness; the real-number model will take this step's place
+# 1. the modulator stream: the real-number model on the parameters of a tt run, -6 dBFS at
+#    1015.625 Hz with its noise source on, 33024 bits (258 words)
 stream="$out/dout_bits.txt"
-python3 -m harquen.stream --out "$stream" --periods 33024 --dbfs -6 --tone 1000
+iverilog -g2012 -o "$out/harquen_model.vvp" model/harquen_model.sv model/harquen_model_tb.sv
+vvp -n "$out/harquen_model.vvp" +params=tests/cases/harquen_model_tt.params "+bits=$stream" \
+    +periods=33024 +tone_dbfs=-6 +tone_hz=1015.625 +noise=1 +seed=1 > "$out/model.log" 2>&1 \
+    || { cat "$out/model.log"; exit 1; }
+if grep -q FATAL "$out/model.log"; then cat "$out/model.log"; exit 1; fi
 
 # 2. the self-checking bench
 iverilog -g2012 -o "$out/tb_sinc3.vvp" "$rtl" benches/tb_sinc3.sv

@@ -45,7 +45,7 @@ Bench
 
 ``benches/decimator.sh`` is the ``decimator`` command bench (``signoff sim signoff/harquen.toml decimator``, or ``make decimator``). It runs three steps in its run folder and exits non-zero if any of them fails to compile or run, or if a figure is missing:
 
-1. The modulator stream: for now ``python3 -m harquen.stream``, the behavioural loop of ``harquen/design.py`` (``simulate_loop``, nominal circuit values, -6 dBFS 1 kHz tone, 33024 bits or 258 words, no randomness). When the real-number model lands, this step takes its stream instead.
+1. The modulator stream: the real-number model (``model/``) on the parameters that its bench measured at tt, kept in ``tests/cases/harquen_model_tt.params``, with a -6 dBFS tone at 1015.625 Hz and its noise source on (seed 1), 33024 bits or 258 words.
 2. ``benches/tb_sinc3.sv`` in Icarus (``iverilog -g2012``), the self-checking bench. It reads the stream from ``+bits=FILE`` (one 0 or 1 a line; a missing file, an empty one, an x or any other value stops it with an error) and first runs streams of its own: 1024 ones, 1024 zeros, 1024 alternating bits and 4096 random bits (fixed seed). Each stream starts after a reset in the middle of the run. The bench keeps every bit it has driven since the reset and, at each word, computes the reference as a direct convolution of the last 382 bits with the sinc3 impulse response, which it builds by convolving three boxcars of 128 ones (checked at h[0] = 1, h[190] = 12288, h[381] = 1), so the reference does not share the CIC's structure. Each word is compared with it, ``valid`` must be high on exactly every 128th bit and low otherwise, and in the known streams every full word must also equal its known answer (+2^21, -2^21, 0). It prints ``failures = N`` and ``checked = N``.
 3. ``benches/tb_sinc3_reset.sv``, the reset test. The run starts with no reset, so every register is unknown (it checks that the outputs are, or it stops), and it feeds random bits. After 401 clocks ``rst_n`` falls a third of a period after a rising edge, stays low for three clocks and rises between edges. From the moment it falls, all 24 output bits are looked at 1 ns after every clock edge until 40 words have come out (10240 looks), and every bit that is x or z is counted in ``unknown_outputs = N``.
 
@@ -139,9 +139,9 @@ Area, from the flow's final report (``6_report.json``):
    * - routed wire
      - 27232 µm, 9230 vias
 
-Limits of this first cut
-------------------------
+Limits
+------
 
 - The fill cells go in after detailed routing (ORFS's step 5_3), and nothing in this bench checks the layout again after them; no KLayout DRC or LVS was run on ``6_final.gds``.
 - The combs work in the same clock as the integrators, so six 23-bit adders stand in one chain. That costs area (about 10800 µm² of logic against 8300 µm² of flip-flops) but no timing at this clock. A comb section that takes three clocks over one shared subtractor would be smaller.
-- The stream comes from the behavioural loop and not yet from the real-number model or the transistors.
+- The stream comes from the real-number model, not from the transistors, whose loop runs are 159 bits long.

@@ -55,7 +55,7 @@ module harquen_model (
                 number = number + 1;
                 name = 0;
                 items = $sscanf(line, "%s %f %s", name, value, extra);
-                if (items <= 0)
+                if (items <= 0 || name == "#")
                     continue;
                 if (items != 2 || value != value || value > 1e300 || value < -1e300)
                     $fatal(1, "harquen_model: %0s line %0d: expected a name and a number, got '%0s'",
