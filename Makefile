@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # xschem runs that start together can exit 1 without a netlist unless HOME has .xschem
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout plots sim test pytest signoff clean crossings dr2 dr4 dr6 power decimator decimator-flow
+.PHONY: all netlists layout plots sim test pytest signoff clean crossings dr2 dr4 dr6 power decimator decimator-flow datasheet-plots
 
 all: netlists layout $(VENV)/.installed
 
@@ -97,3 +97,12 @@ dr6: netlists $(VENV)/.installed
 
 power: netlists $(VENV)/.installed
 	signoff sim $(SWEEPS) power_blocks --corner tt --samples 0 --out build/sweeps/power
+
+# Datasheet plots: the model and agreement benches at tt, then the model's spectrum, DC and level
+# sweeps on that run's parameters, with the agreement run's transistor points
+DATASHEET_RUN := build/datasheet/spec
+datasheet-plots: netlists layout $(VENV)/.installed
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/harquen.toml model agreement --corner tt --out build/datasheet
+	$(PYTHON) -m harquen.plots --params $(DATASHEET_RUN)/model/tt/harquen_model.params \
+	    --agreement-log $(DATASHEET_RUN)/agreement/tt/command.log --out doc

@@ -218,9 +218,9 @@ def run_model(compiled, parameters, folder, name, periods, noise, dc_fs=None, to
     arguments = [f"+params={parameters}", f"+bits={bits_file}", f"+periods={periods}",
                  f"+noise={1 if noise else 0}", f"+seed={NOISE_SEED}"]
     if dc_fs is not None:
-        arguments.append(f"+dc_fs={dc_fs!r}")
+        arguments.append(f"+dc_fs={float(dc_fs)!r}")
     else:
-        arguments += [f"+tone_dbfs={tone_dbfs!r}", f"+tone_hz={tone_hz!r}"]
+        arguments += [f"+tone_dbfs={float(tone_dbfs)!r}", f"+tone_hz={float(tone_hz)!r}"]
     result = subprocess.run(["vvp", "-n", str(compiled)] + arguments, capture_output=True, text=True)
     (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:

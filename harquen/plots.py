@@ -94,7 +94,7 @@ def main(argv=None):
     axis.axvline(10e3, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("power per bin (dBFS)")
-    axis.set_title(f"Model output, {TONE_DBFS:g} dBFS at {tone_hz:.1f} Hz, 2^16 bits, Hann: SNDR {sndr:.1f} dB")
+    axis.set_title(f"Model output, {TONE_DBFS:g} dBFS at {tone_hz:.1f} Hz: SNDR {sndr:.1f} dB in 10 kHz", fontsize=10)
     axis.set_ylim(-160, 5)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()

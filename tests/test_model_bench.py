@@ -174,3 +174,18 @@ def test_model_tone_reaches_its_bin(compiled, tmp_path):
     spectrum = np.abs(np.fft.rfft((2 * bits - 1) * np.hanning(8192)))
     amplitude = 2 * spectrum[25:28].max() / np.hanning(8192).sum()
     assert math.isclose(amplitude, 0.5 * 2e5 / 2.01e5, rel_tol=0.03)
+
+
+def test_model_takes_numpy_levels(compiled, tmp_path):
+    # a NumPy scalar must reach the testbench as a number, not as its repr
+    plain = run(compiled, tmp_path, NOMINAL, periods=300, dc_fs=-0.5)
+    numpy_level = run(compiled, tmp_path, NOMINAL, periods=300, dc_fs=np.float64(-0.5))
+    assert np.array_equal(plain, numpy_level)
+    assert np.mean(2 * plain[50:] - 1) < -0.45
+
+
+def test_model_skips_comment_lines(compiled, tmp_path):
+    parameters = tmp_path / "p.params"
+    parameters.write_text("# generated for this test\n" + "".join(f"{name} {value!r}\n" for name, value in NOMINAL.items()))
+    bits = model_bench.run_model(compiled, parameters, tmp_path, "run", 2000, False, dc_fs=0.25)
+    assert abs(np.mean(2 * bits[100:] - 1) - 0.25 * 2e5 / (2e5 + 1e3)) < 0.003
