@@ -260,3 +260,6 @@ Real-number model and its benches
 
 Kit flip-flop refused as a cell of a command bench
    The agreement bench runs the loop decks, whose DOUT drives the kit's sg13g2_dfrbp_1. Listed among the bench's cells, it made signoff look for a schematic netlist of its own in ``build/xschem`` and give no run. The bench now includes the kit's standard-cell netlist itself, after the corner's header and cells.
+
+Model sweep read every DC level as zero
+   The first datasheet sweep of bit mean against DC input gave +0.00049 FS at every level. The levels were NumPy scalars, whose text in NumPy 2 is ``np.float64(-0.9)``, and the model's testbench read that through ``%f`` as 0 without an error. The model bench now passes every level as a plain float, and the testbench reads each level as text and stops unless it is one number (``tests/test_model_bench.py`` holds both cases).

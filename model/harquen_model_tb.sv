@@ -16,6 +16,7 @@ module harquen_model_tb;
     reg tone;
     integer periods, noise, fd, n;
     reg [8*1024-1:0] path;
+    reg [8*64-1:0] text, rest;
 
     harquen_model dut (.clk(clk), .vin(vin), .noise_on(noise_on), .dout(dout));
 
@@ -29,9 +30,16 @@ module harquen_model_tb;
             $fatal(1, "harquen_model_tb: no +noise= switch given");
         noise_on = noise != 0;
         tone = 1'b0;
-        if ($value$plusargs("dc_fs=%f", dc_fs)) begin
+        // each level is read as text first, so that anything but a plain number stops the run
+        if ($value$plusargs("dc_fs=%s", text)) begin
+            if ($sscanf(text, "%f%s", dc_fs, rest) != 1)
+                $fatal(1, "harquen_model_tb: +dc_fs= is not a number");
             vin = dc_fs * FULL_SCALE;
-        end else if ($value$plusargs("tone_dbfs=%f", tone_dbfs) && $value$plusargs("tone_hz=%f", tone_hz)) begin
+        end else if ($value$plusargs("tone_dbfs=%s", text)) begin
+            if ($sscanf(text, "%f%s", tone_dbfs, rest) != 1)
+                $fatal(1, "harquen_model_tb: +tone_dbfs= is not a number");
+            if (!$value$plusargs("tone_hz=%s", text) || $sscanf(text, "%f%s", tone_hz, rest) != 1)
+                $fatal(1, "harquen_model_tb: +tone_hz= is missing or not a number");
             tone = 1'b1;
             amplitude = FULL_SCALE * 10.0 ** (tone_dbfs / 20.0);
         end else begin

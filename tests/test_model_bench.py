@@ -189,3 +189,13 @@ def test_model_skips_comment_lines(compiled, tmp_path):
     parameters.write_text("# generated for this test\n" + "".join(f"{name} {value!r}\n" for name, value in NOMINAL.items()))
     bits = model_bench.run_model(compiled, parameters, tmp_path, "run", 2000, False, dc_fs=0.25)
     assert abs(np.mean(2 * bits[100:] - 1) - 0.25 * 2e5 / (2e5 + 1e3)) < 0.003
+
+
+@pytest.mark.parametrize("argument", ["+dc_fs=np.float64(-0.5)", "+dc_fs=half", "+tone_dbfs=-6dB"])
+def test_testbench_refuses_a_level_that_is_not_a_number(compiled, tmp_path, argument):
+    parameters = tmp_path / "p.params"
+    parameters.write_text("".join(f"{name} {value!r}\n" for name, value in NOMINAL.items()))
+    result = subprocess.run(["vvp", "-n", str(compiled), f"+params={parameters}", f"+bits={tmp_path / 'b.bits'}",
+                             "+periods=10", "+noise=0", "+seed=1", argument, "+tone_hz=1000"],
+                            capture_output=True, text=True)
+    assert "not a number" in result.stdout + result.stderr
