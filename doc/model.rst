@@ -14,7 +14,7 @@ We write x1 = X1P - X1N and x2 = X2P - X2N for the differential integrator outpu
 
 The first is integrator 1: the input resistor R1 in series with the source's R_s into C1, OTA1 with its offset V_os1 between the virtual grounds, and DAC1 sinking I_D1 from one virtual ground while it sources I_D1 into the other. The second is integrator 2: INT2's Gm into C2, its finite DC gain A2 as a leak, and DAC2 taking I_D2 from one side and giving it to the other.
 
-Each pulse of a DAC starts t_start after a rising CLK edge and ends t_end after the next falling edge. These are the edges of a rectangle of the DAC's flat current with the same charge and the same centroid as the measured pulse, so that the charge per pulse (k1 and k2) and its timing are both as measured. The quantizer samples x2 at t_s after each falling CLK edge and decides 1 when x2 is above its trip point V_q. Its decision takes
+Each pulse of a DAC starts t_start after a rising CLK edge and ends t_end after the next falling edge. These are the edges of a rectangle of the DAC's flat current with the same charge and the same centroid as the measured pulse, so that the charge per pulse (k1 and k2) and its timing are both as measured. The quantizer samples x2 at t_s after each falling CLK edge and decides 1 when x2 is above its trip point V_q. Its decision takes::
 
     t_d(v) = t_large + τ · ln(V_large / |v|),   τ = (t_small - t_large) / ln(V_large / V_small)
 
@@ -169,7 +169,7 @@ The model can also be run by hand. The testbench takes its stimulus from the com
 Figures
 -------
 
-Every figure in this section is a model figure with transistor-measured parameters, the quantizer, DAC1 and DAC2 extracted and the other cells from their schematics. The SNDR comes from ``signoff sim signoff/harquen.toml model --corner CORNER --out build/w/model_CORNER`` and the agreement from ``signoff sim signoff/harquen.toml agreement --corner tt --out build/w/agree_tt``. The SNDR figures were computed before the project's SNDR measurement (``harquen/sndr.py``) was merged, by a Hann-window measurement of the same interface that was not committed, so they are to be confirmed by a rerun.
+Every figure in this section is a model figure with transistor-measured parameters, the quantizer, DAC1 and DAC2 extracted and the other cells from their schematics. The SNDR comes from ``signoff sim signoff/harquen.toml model --corner CORNER --out build/w/model_CORNER`` and the agreement from ``signoff sim signoff/harquen.toml agreement --corner tt --out build/w/agree_tt``. The SNDR figures in the table are from the clean-clone CI run of bfd18d2, with the project's SNDR measurement (``harquen/sndr.py``).
 
 .. list-table::
    :header-rows: 1
@@ -179,13 +179,13 @@ Every figure in this section is a model figure with transistor-measured paramete
      - ss_cold
      - ff_hot
    * - SNDR in 10 kHz, -6 dBFS at 1015.625 Hz (``sndr_db``, at least 74 dB, stretch 80 dB)
-     - 79.66 dB
-     - 80.27 dB
-     - 78.51 dB
+     - 79.49 dB
+     - 80.20 dB
+     - 78.39 dB
    * - the same without the noise source (``sndr_noiseless_db``)
-     - 84.74 dB
-     - 85.87 dB
-     - 83.09 dB
+     - 85.30 dB
+     - 83.42 dB
+     - 83.52 dB
    * - input-referred noise used (``noise_uvrms``)
      - 19.95 µVrms
      - 18.80 µVrms
@@ -195,9 +195,9 @@ Every figure in this section is a model figure with transistor-measured paramete
      - 1.930
      - 1.539
 
-Unlike the ratio of ``int2_gm``, which takes C1 at its drawn 12 pF, the effective k2/k1 here holds C1 at the capacitor corner (13.20 pF at ss_cold, 10.81 pF at ff_hot), so the RC factor moves it by +10% and -12%, within the ±20% that the loop tolerates. The thermal noise costs about 5 dB at every corner, and the rest is quantization noise, which the single-bit loop's idle patterns and INT2's leak raise above the ideal second-order figure. With INT2's DC gain raised from the measured 44.3 dB to 50 dB and 60 dB in the tt parameter file, the noiseless SNDR at tt is 84.97 dB and 85.48 dB against 84.74 dB (scratch runs of the model, not a bench), so INT2's gain costs about 0.7 dB. The stretch of 80 dB is met at ss_cold only.
+Unlike the ratio of ``int2_gm``, which takes C1 at its drawn 12 pF, the effective k2/k1 here holds C1 at the capacitor corner (13.20 pF at ss_cold, 10.81 pF at ff_hot), so the RC factor moves it by +10% and -12%, within the ±20% that the loop tolerates. The thermal noise costs 3 to 6 dB, and the rest is quantization noise, which the single-bit loop's idle patterns and INT2's leak raise above the ideal second-order figure. With INT2's DC gain raised from the measured 44.3 dB to 50 dB and 60 dB in the tt parameter file, the noiseless SNDR at tt was 84.97 dB and 85.48 dB against 84.74 dB (scratch runs of the model, not a bench, measured before ``harquen/sndr.py`` was merged by a Hann-window measurement that was not committed), so INT2's gain costs about 0.7 dB. The stretch of 80 dB is met at ss_cold only.
 
-At tt and ss_cold the model agrees with the transistor loop to within 0.0005 FS (``agreement``, transistor loops with the extracted core). The ss_cold figures come from the same command with ``--corner ss_cold --out build/w/agree_ss_cold``, and ff_hot has not been run.
+At every corner the model agrees with the transistor loop to within 0.001 FS (``agreement``, transistor loops with the extracted core). The ss_cold and ff_hot figures come from the same command with ``--corner ss_cold`` and ``--corner ff_hot``.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +227,18 @@ At tt and ss_cold the model agrees with the transistor loop to within 0.0005 FS 
      - -0.49854 FS
      - -0.49854 FS
      - 0.00000 FS
+   * - +0.25 FS
+     - ff_hot
+     - +0.24854 FS
+     - +0.24902 FS
+     - +0.00049 FS
+   * - -0.5 FS
+     - ff_hot
+     - -0.49707 FS
+     - -0.49609 FS
+     - +0.00098 FS
 
-``mean_diff_fs`` is +0.00049 FS at tt and 0 at ss_cold against the ±0.015 FS of the specification. Both bit means carry the -0.43% gain error of the untrimmed circuit.
+``mean_diff_fs`` is +0.00049 FS at tt, 0 at ss_cold and +0.00098 FS at ff_hot against the ±0.015 FS of the specification. Both bit means carry the gain error of the untrimmed circuit (-0.43% at tt).
 
 The planted fault ``dac2_nrz_coefficient`` draws DAC2's source and sink at 3/7 of their widths, as if DAC2 were sized for the NRZ coefficient k2 = 1.5. I_D2 falls to 0.201 µA, k2/k1 to 0.82, and the SNDR at tt to 56.02 dB (57.22 dB without noise), below the 74 dB of the row (``signoff sim signoff/harquen.toml model --corner tt`` on a patched copy, rebuilt with ``make netlists layout``).
 
