@@ -158,6 +158,53 @@ After the DAC rewire
 
 DAC1 was then rewired so that no node floats (each unit drives a cascode that always conducts, and PMOS switches sit at its outputs), and the DAC1 rows of the table above were run again at the crossings on the schematic, with the earlier DAC2 (``signoff sim sweeps/harquen_sweeps.toml dac_isi --corner ff_wcs`` and ``dac1_saturation --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs``). DAC1's pulse-charge step at ff_wcs is -0.0054% (0.116% before), with DAC2's at 0.063%, so dac1_isi_margin is closed. DAC1's saturation margin is 29.3 mV (ss_cold_typ), -87.7 mV (ff_hot_low), 25.7 mV (ss_bcs) and 61.7 mV (ff_wcs). At ff_hot_low the P cascodes are out of saturation by a few mV more than before, through the switch drop, while the units stay saturated, and the case stays under crossing_headroom. The rest of the crossings, and DAC2 with its keepers, were not run again.
 
+After INT2's top-source change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+INT2's top sources then went from 1:9 (2.7 µA) to 1:10 (3 µA), and ``int2_gm`` was run again at the four crossings with DAC2's keepers in place (``signoff sim sweeps/harquen_sweeps.toml int2_gm --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4``, every cell from its schematic). The other benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - aim
+     - ss_cold_typ
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - INT2 Gm, µS, and its ratio at the x1 peak
+     - 0.9 to 1.1
+     - 2.57, 0.995
+     - 2.62, 0.994
+     - 2.84, 0.997
+     - 2.20, 0.994
+   * - effective k2/k1
+     -
+     - 1.60
+     - 1.73
+     - 1.45
+     - 2.10
+   * - INT2 and DAC2 saturation margin, mV
+     - ≥ 0
+     - 11.5
+     - **-93.3**
+     - **-18.9**
+     - 19.9
+   * - DAC2 step settling, ns
+     - ≤ 10
+     - 6.7
+     - 7.8
+     - 6.3
+     - 8.1
+   * - INT2 DC gain, dB
+     -
+     - 43.0
+     - 41.7
+     - 43.1
+     - 43.9
+
+The settling now holds at every crossing with room. The saturation misses at ff_hot_low and ss_bcs remain, and in both the device short of room is DAC2's MBN1, the sink that feeds its PMOS cascode line, at x1's -388 mV peak with x2 at -0.15 V per side and DAC2 dumping. They stay on ``signoff/pending`` (crossing_headroom).
+
 Bias supply sweep (``make dr2``)
 --------------------------------
 
