@@ -1,8 +1,4 @@
-// Self-checking bench of harquen_sinc3. It runs streams that it makes itself (all ones, all zeros,
-// alternating, random with a fixed seed) and then the modulator stream named by +bits=FILE (one 0 or 1
-// a line), with a reset before each stream. Every word is compared with a direct convolution of the
-// bits since that reset with the sinc3 impulse response, computed here from three 128-tap boxcars,
-// and valid must rise exactly once every 128 bits. It prints failures = N and checked = N.
+// Self-checking bench of harquen_sinc3: every word against a direct sinc3 convolution of the bits since reset
 `timescale 1ns / 1ps
 
 module tb_sinc3;

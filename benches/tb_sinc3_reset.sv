@@ -1,8 +1,4 @@
-// Reset test of harquen_sinc3. The run starts with no reset, so every register is unknown, and feeds
-// random bits; in the middle of the run rst_n falls a third of a period after a rising edge, stays low
-// for three clocks and rises between edges. From the moment rst_n falls, every bit of data and valid
-// is looked at 1 ns after each clock edge for 40 words, and each bit that is x or z is counted and
-// printed as unknown_outputs = N.
+// Reset test of harquen_sinc3: unknown output bits after a reset in the middle of a run
 `timescale 1ns / 1ps
 
 module tb_sinc3_reset;

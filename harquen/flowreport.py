@@ -1,11 +1,4 @@
-"""Figures of the decimator's OpenROAD flow, read from its own reports.
-
-violations: detailed-route DRC errors plus nets that break the antenna rule, from the route step's
-metrics (logs/.../5_2_route.json). slack_slow_ns, slack_fast_ns: the worse of setup and hold slack
-that flow/sta_corner.tcl writes for that corner (sta_slow.rpt, sta_fast.rpt), in ns, with nothing
-found by check_setup. A report that is missing, lacks a figure or holds one that is not a finite
-number raises FlowReportError.
-"""
+"""Figures of the decimator's OpenROAD flow, read from its own reports."""
 
 import argparse
 import json
