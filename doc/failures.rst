@@ -255,6 +255,21 @@ Noise bench DAC1 steered to the wrong branch at ff_hot
 INT2's DAC2 step settled slowly at ss_cold
    DAC2's N keepers draw 11.5 to 40 nA through INT2's PMOS cascodes, which carry least when x1 is at its -388 mV peak and DAC2 sinks from the same side. A DAC2 step then took 10.21 ns to settle at ss_cold against the 10 ns aimed at. The top sources were drawn 1:9 to their master, 2.7 µA where the cell's notes and its cascode replica assume 3 µA. At 1:10 the step settles in 7.33, 7.39 and 8.03 ns (tt, ss_cold, ff_hot) and k2/k1 is 1.752 at tt, while the lowest saturation margin falls from 29.7 to 26.0 mV at ss_cold and INT2's DC gain from 44.4 to 46.2 dB to 42.8 to 44.3 dB (``int2_gm``, schematic, DAC2 extracted).
 
+Sinc3 decimator and its flow
+----------------------------
+
+Signed output port refused by OpenSTA
+   The decimator's word was first declared ``output logic signed [22:0]``. OpenSTA's Verilog reader refused the signed port in the synthesised netlist, so no corner could be timed. The word is now a plain vector in two's complement, and the testbenches read it as signed.
+
+Detailed routing stalled in pin access
+   With the platform's own routing tracks, the first flow run was still in the detailed router's pin access after 12 minutes. The flow now puts the tracks on the cells' grid (0.48 µm by 0.42 µm on Metal1 to Metal5, ``flow/make_tracks.tcl``) and holds back 30% of each layer in global routing, and the whole flow takes about 5 minutes.
+
+Bias schematic redraw
+---------------------
+
+Inner nets renamed by the redraw
+   In a first trial of the drawing script, the inner nets of the bias cell that carried no label came out of xschem as ``net1``, ``net2`` and so on, so the device lines no longer matched the grid's. Every inner net of the sheet now carries a small wire-name tag with its old name, as on the other six redrawn sheets, and the sorted device lines are identical.
+
 Real-number model and its benches
 ---------------------------------
 

@@ -54,6 +54,17 @@ class ModelBenchError(ValueError):
     """A deck, a log, a parameter file or a bit file that cannot be used."""
 
 
+def finite_number(field, where):
+    """The float in field, or ModelBenchError naming where it stood."""
+    try:
+        value = float(field)
+    except ValueError:
+        raise ModelBenchError(f"{where}: not a number ({field!r})") from None
+    if not math.isfinite(value):
+        raise ModelBenchError(f"{where}: not a finite number ({field!r})")
+    return value
+
+
 def read_figures(text, names):
     """Return {name: value} for each name printed once as 'name = number' in a log."""
     found = {}
@@ -62,12 +73,7 @@ def read_figures(text, names):
         if not match or match.group(1) not in names:
             continue
         name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise ModelBenchError(f"{name}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ModelBenchError(f"{name}: not a finite number in {line.strip()!r}")
+        value = finite_number(field, f"{name}: {line.strip()!r}")
         if name in found and found[name] != value:
             raise ModelBenchError(f"{name} printed twice, {found[name]!r} and {value!r}")
         found[name] = value
@@ -91,13 +97,7 @@ def read_parameters(text, names=PARAMETERS):
             raise ModelBenchError(f"line {number}: unknown parameter {name!r}")
         if name in values:
             raise ModelBenchError(f"line {number}: {name} given twice")
-        try:
-            value = float(field)
-        except ValueError:
-            raise ModelBenchError(f"line {number}: {name} is not a number: {field!r}") from None
-        if not math.isfinite(value):
-            raise ModelBenchError(f"line {number}: {name} is not finite")
-        values[name] = value
+        values[name] = finite_number(field, f"line {number}: {name}")
     missing = [name for name in names if name not in values]
     if missing:
         raise ModelBenchError(f"missing parameters: {', '.join(missing)}")
