@@ -197,9 +197,16 @@ def measure_noise(started, folder):
     (noise_folder / "post.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelBenchError(f"noise post script failed: {result.stderr.strip()}")
-    checks = read_figures(log, ("op_checks_failed",))["op_checks_failed"]
+    return noise_figure(log, result.stdout)
+
+
+def noise_figure(bench_log, post_output):
+    """In-band noise in uVrms from a noise run whose operating-point checks all held."""
+    checks = read_figures(bench_log, ("op_checks_failed",))["op_checks_failed"]
     print(f"noise_op_checks_failed = {checks:g}")
-    return read_figures(result.stdout, ("inband_uvrms",))["inband_uvrms"]
+    if checks != 0:
+        raise ModelBenchError(f"the noise bench failed {checks:g} operating-point checks, so it cannot size the noise")
+    return read_figures(post_output, ("inband_uvrms",))["inband_uvrms"]
 
 
 def compile_model(folder):

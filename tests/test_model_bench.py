@@ -199,3 +199,14 @@ def test_testbench_refuses_a_level_that_is_not_a_number(compiled, tmp_path, argu
                              "+periods=10", "+noise=0", "+seed=1", argument, "+tone_hz=1000"],
                             capture_output=True, text=True)
     assert "not a number" in result.stdout + result.stderr
+
+
+def test_noise_figure_needs_every_check_to_hold():
+    post = "block xint1: 12.71 uVrms counted\ninband_uvrms = 19.946\n"
+    assert model_bench.noise_figure("op_checks_failed = 0\n", post) == pytest.approx(19.946)
+    with pytest.raises(ModelBenchError, match="operating-point checks"):
+        model_bench.noise_figure("op_checks_failed = 12\n", post)
+    with pytest.raises(ModelBenchError):
+        model_bench.noise_figure("no count here\n", post)
+    with pytest.raises(ModelBenchError):
+        model_bench.noise_figure("op_checks_failed = 0\n", "inband_uvrms = lots\n")
