@@ -205,6 +205,8 @@ INT2's top sources then went from 1:9 (2.7 µA) to 1:10 (3 µA), and ``int2_gm``
 
 The settling now holds at every crossing with room. The saturation misses at ff_hot_low and ss_bcs remain, and in both the device short of room is DAC2's MBN1, the sink that feeds its PMOS cascode line, at x1's -388 mV peak with x2 at -0.15 V per side and DAC2 dumping. They stay on ``signoff/pending`` (crossing_headroom).
 
+The -2 dBFS swing runs (``loop_swing`` at ss_cold and ff_hot, ``signoff sim sweeps/harquen_sweeps.toml loop_swing --corner ss_cold,ff_hot --samples 0 -j 2``) were started again for the new INT2 beside a whole CI run, and both stopped at signoff's 30-minute limit with no figure, because the machine was shared by ten simulations. The swing table below is therefore still that of the earlier INT2. INT2's Gm and C2 did not change, so its x2 swing should not move, but that was not run.
+
 Bias supply sweep (``make dr2``)
 --------------------------------
 
