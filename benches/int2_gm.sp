@@ -67,9 +67,9 @@ XRMCN3 r_dhr r_vcn r_xn3 vss sg13_lv_nmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.
 XRMKP1 r_xp1 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMKP2 r_xp2 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMKP3 r_xp3 vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRMKN1 r_xn1 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRMKN2 r_xn2 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRMKN3 r_xn3 r_vk vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XRMKN1 r_xn1 r_vk vss vss sg13_lv_nmos w=0.45u l=10u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XRMKN2 r_xn2 r_vk vss vss sg13_lv_nmos w=0.45u l=10u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XRMKN3 r_xn3 r_vk vss vss sg13_lv_nmos w=0.45u l=10u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XRMKB r_vk vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRMKD r_vk r_vk vss vss sg13_lv_nmos w=0.45u l=10u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XRMBP2 r_vcn vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

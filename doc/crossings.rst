@@ -130,12 +130,12 @@ Each block's shortest bench ran once at four crossings:
      - **-82.0**
      - 15.0
      - 24.4
-   * - DAC1 and DAC2 pulse-charge steps, % (``dac_isi``)
+   * - DAC1 and DAC2 pulse-charge steps, % (``dac_isi``, present DACs)
      - ±0.1
-     - 0.070, 0.052
-     - -0.0003, 0.035
-     - 0.067, 0.050
-     - **0.116**, 0.059
+     - -0.0022, -0.0013
+     - -0.0127, -0.0074
+     - -0.0043, -0.0051
+     - -0.0052, -0.0042
    * - input-referred noise, µVrms (``noise``)
      - ≤ 30
      - 18.07
@@ -143,11 +143,11 @@ Each block's shortest bench ran once at four crossings:
      - 17.38
      - 22.99
 
-Every loop margin, the start-up, INT2's linearity and settling, the quantizer and the noise hold at every crossing where they give a figure. DAC1's pulse-charge step does not: at ff_wcs it is 0.116% against 0.1%, where ff_hot gives 0.090%. Its cause is the node between each switch and its cascode, which floats while its branch is idle and decays by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. The degenerated DAC1 units brought larger cascodes and so more capacitance on that node. This stood on ``signoff/pending`` (dac1_isi_margin) until DAC1's rewire, below. The passives against the transistors move the effective k2/k1 from 1.45 (ss_bcs) to 2.10 (ff_wcs), 17% under and 20% over the solved 1.75, the edge of the ±20% that the loop tolerates. The model will take these ratios.
+Every loop margin, the start-up, INT2's linearity and settling, the quantizer, the noise and both DACs' pulse-charge steps hold at every crossing where they give a figure. The DAC row is from a later run on the present DACs (``signoff sim sweeps/harquen_sweeps.toml dac_isi int2_gm --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 5``), which also gives the INT2 table further down. The passives against the transistors move the effective k2/k1 from 1.45 (ss_bcs) to 2.10 (ff_wcs), 17% under and 20% over the solved 1.75, the edge of the ±20% that the loop tolerates. The model will take these ratios.
 
 Fast and hot at the low supply (ff_hot_low) is the crossing that breaks, and it breaks by room, not by function:
 
-- The SOURCE_CASCODE generator's temperature slope overshoots at the low supply, so the master's cascode and DAC1's conducting P cascode are 82 mV out of saturation. The master current is still within 0.12% of VREF over R_ref, and DAC1's pulse-charge step is -0.0003%, because the degenerated units set the current. This is the case R2 of the bias chain's review.
+- The SOURCE_CASCODE generator's temperature slope overshoots at the low supply, so the master's cascode and DAC1's conducting P cascode are 82 mV out of saturation. The master current is still within 0.12% of VREF over R_ref, and DAC1's pulse-charge step is -0.013%, because the degenerated units set the current. This is the case R2 of the bias chain's review.
 - OTA1's VBP load M5 is 40 mV into triode, with the CMFB error pair at its edge, so the noise bench's operating-point check refuses the run and gives no figure there.
 - INT2 and DAC2 lose 102 mV of room in the same way, and at ss_bcs 19 mV.
 
@@ -156,12 +156,12 @@ These stand on ``signoff/pending`` (crossing_headroom) until the cells are mende
 After the DAC rewire
 ~~~~~~~~~~~~~~~~~~~~
 
-DAC1 was then rewired so that no node floats (each unit drives a cascode that always conducts, and PMOS switches sit at its outputs), and the DAC1 rows of the table above were run again at the crossings on the schematic, with the earlier DAC2 (``signoff sim sweeps/harquen_sweeps.toml dac_isi --corner ff_wcs`` and ``dac1_saturation --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs``). DAC1's pulse-charge step at ff_wcs is -0.0054% (0.116% before), with DAC2's at 0.063%, so dac1_isi_margin is closed. DAC1's saturation margin is 29.3 mV (ss_cold_typ), -87.7 mV (ff_hot_low), 25.7 mV (ss_bcs) and 61.7 mV (ff_wcs). At ff_hot_low the P cascodes are out of saturation by a few mV more than before, through the switch drop, while the units stay saturated, and the case stays under crossing_headroom. The rest of the crossings, and DAC2 with its keepers, were not run again.
+DAC1 was then rewired so that no node floats (each unit drives a cascode that always conducts, and PMOS switches sit at its outputs), and the DAC1 rows of the table above were run again at the crossings on the schematic, with the earlier DAC2 (``signoff sim sweeps/harquen_sweeps.toml dac_isi --corner ff_wcs`` and ``dac1_saturation --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs``). DAC1's saturation margin is 29.3 mV (ss_cold_typ), -87.7 mV (ff_hot_low), 25.7 mV (ss_bcs) and 61.7 mV (ff_wcs). At ff_hot_low the P cascodes are out of saturation by a few mV more than before, through the switch drop, while the units stay saturated, and the case stays under crossing_headroom. The rest of the crossings were not run again then.
 
-After INT2's top-source change
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+INT2 and DAC2 as they are now
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-INT2's top sources then went from 1:9 (2.7 µA) to 1:10 (3 µA), and ``int2_gm`` was run again at the four crossings with DAC2's keepers in place (``signoff sim sweeps/harquen_sweeps.toml int2_gm --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4``, every cell from its schematic). The other benches were not run again.
+``int2_gm`` was run again at the four crossings on the present INT2 (top sources 1:10, 3 µA) and DAC2 (N keepers copying the VK diode 1:1), in the run that gives the DAC row above, every cell from its schematic. The other benches were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -198,12 +198,51 @@ INT2's top sources then went from 1:9 (2.7 µA) to 1:10 (3 µA), and ``int2_gm``
      - 8.1
    * - INT2 DC gain, dB
      -
-     - 43.0
-     - 41.7
      - 43.1
-     - 43.9
+     - 41.9
+     - 43.3
+     - 44.1
 
 The settling now holds at every crossing with room. The saturation misses at ff_hot_low and ss_bcs remain, and in both the device short of room is DAC2's MBN1, the sink that feeds its PMOS cascode line, at x1's -388 mV peak with x2 at -0.15 V per side and DAC2 dumping. They stay on ``signoff/pending`` (crossing_headroom).
+
+Slow transistors at 85 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slow transistors with wcs passives at 85 °C pair the slowest devices with the weakest weak-inversion slope, which is where DAC2's switch nodes recover slowest. The pulse-charge rows dac1_isi_slow_hot and dac2_isi_slow_hot hold ``dac_isi`` there at 1.08 V and 1.32 V in CI, with the quantizer and both DACs extracted, and the figures below are from ``signoff sim signoff/harquen.toml dac_isi --corner ss_cold --at temp=85 --at vdd=1.08,1.32 --samples 0 -j 2``. ``int2_gm`` ran there once outside CI, with DAC2 extracted (``signoff sim signoff/harquen.toml int2_gm --corner ss_cold --at temp=85 --at vdd=1.08,1.32 --samples 0 -j 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - aim
+     - ss, 85 °C, 1.08 V
+     - ss, 85 °C, 1.32 V
+   * - DAC1 and DAC2 pulse-charge steps, % (``dac_isi``)
+     - ±0.1
+     - -0.0127, +0.0052
+     - -0.0070, -0.0021
+   * - INT2 Gm, µS, and its ratio at the x1 peak
+     - 0.9 to 1.1
+     - 2.16, 0.991
+     - 2.19, 0.992
+   * - effective k2/k1
+     -
+     - 1.96
+     - 1.96
+   * - INT2 and DAC2 saturation margin, mV
+     - ≥ 0
+     - **-82.0**
+     - 47.1
+   * - DAC2 step settling, ns
+     - ≤ 10
+     - 9.9
+     - 9.4
+   * - INT2 DC gain, dB
+     -
+     - 42.7
+     - 43.8
+
+At 1.08 V the device short of room is again DAC2's MBN1, at x1's -388 mV peak with DAC2 dumping, and the case stands under crossing_headroom. The settling there is the slowest of any run, 9.87 ns out of DHP at the x1 peak, with 9.63 ns into DLP. The effective k2/k1 is 12% above the solved 1.75, within the ±20% that the loop tolerates.
 
 The -2 dBFS swing runs (``loop_swing`` at ss_cold and ff_hot, ``signoff sim sweeps/harquen_sweeps.toml loop_swing --corner ss_cold,ff_hot --samples 0 -j 2``) were started again for the new INT2 beside a whole CI run, and both stopped at signoff's 30-minute limit with no figure, because the machine was shared by ten simulations. The swing table below is therefore still that of the earlier INT2. INT2's Gm and C2 did not change, so its x2 swing should not move, but that was not run.
 

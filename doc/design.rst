@@ -66,19 +66,19 @@ Blocks
    * - ``harquen_ota``
      - Two-stage Miller fully differential OTA for integrator 1, about 18 µA. NMOS input pair W=40u L=4u on a 4 µA tail, PMOS second stage at about 6 µA per side, 0.5 pF Miller capacitors with nulling resistors (17 MHz unity-gain crossing at tt), and resistive CMFB through 1.5 MΩ sense resistors bypassed by 0.22 pF.
    * - ``harquen_int2``
-     - Degenerated NMOS pair (16u/1u, Rdeg = 1490 µm of rppd, 757 kΩ at tt, between the sources) on 1.5 µA tails per side, folded into cascoded outputs on C2 = 5 pF per side. The tails, the top-source master and the CMFB tails all mirror one local line (VT): a 0.3 µA VBP slave into a wide diode near weak inversion. The tails then need little room at the low x1 peak, and the 3 µA top sources keep a fixed ratio to them at every corner, so the PMOS cascode still carries current at ss_cold when x1 is at its peak and DAC2 sinks from the same side. The PMOS cascode sources (DHP, DHN) and the NMOS cascode sources (DLP, DLN) are brought out for DAC2. The cascodes are small and short (4u/0.35u PMOS, 4u/2u NMOS), so that a DAC2 step reaches the output within 10 ns. The NMOS cascode gate is a replica of the cascode standing on an rppd resistor, which holds DLP and DLN at about 0.24 V at every corner, because the bias current times the resistance does not follow the corner. Its DC gain is 42.8 to 44.3 dB at tt, ss_cold and ff_hot (``int2_gm``, schematic), below the 50 dB of the plan (see the design failure notes). INT2 and DAC2 together draw 2.5 µA more than in the first cut, and the modulator takes 52.5 µW at tt (``loop_pos``, schematic).
+     - Degenerated NMOS pair (16u/1u, Rdeg = 1490 µm of rppd, 757 kΩ at tt, between the sources) on 1.5 µA tails per side, folded into cascoded outputs on C2 = 5 pF per side. The tails, the top-source master and the CMFB tails all mirror one local line (VT): a 0.3 µA VBP slave into a wide diode near weak inversion. The tails then need little room at the low x1 peak, and the 3 µA top sources keep a fixed ratio to them at every corner, so the PMOS cascode still carries current at ss_cold when x1 is at its peak and DAC2 sinks from the same side. The PMOS cascode sources (DHP, DHN) and the NMOS cascode sources (DLP, DLN) are brought out for DAC2. The cascodes are small and short (4u/0.35u PMOS, 4u/2u NMOS), so that a DAC2 step reaches the output within 10 ns. The NMOS cascode gate is a replica of the cascode standing on an rppd resistor, which holds DLP and DLN at about 0.24 V at every corner, because the bias current times the resistance does not follow the corner. Its DC gain is 42.9 to 44.4 dB at tt, ss_cold and ff_hot (``int2_gm``, INT2 schematic, DAC2 extracted), below the 50 dB of the plan (see the design failure notes). INT2 and DAC2 together draw 2.5 µA more than in the first cut, and the modulator takes 52.5 µW at tt (``loop_pos``, schematic).
    * - ``harquen_quantizer``
      - StrongARM latch with a 3u/2u input pair, two inverters per side and a NAND SR latch. It evaluates while CKQ is high.
    * - ``harquen_dac1``
      - PMOS source and NMOS sink of 3 µA, each of three separate units above their own R1 unit, on the bias cell's gate and cascode lines. Each unit drives a cascode of its own, which conducts all the time, the cascode drains of a side join at SP or SN, and three PMOS switches per side go from there to VGP, VGN and VDUMP1. The N drives reach no device of DAC1.
    * - ``harquen_dac2``
-     - PMOS source and NMOS sink of 0.43 µA, their widths trimmed at tt to the measured Gm, each with three branches of a minimum-size switch above a 0.6u/0.3u cascode. Its PMOS source pushes into INT2's NMOS cascode sources and its NMOS sink pulls from INT2's PMOS cascode sources, and each dumps into a replica node of its own. A keeper on every switch node (a 0.15u/20u PMOS on VBP on the P side, 39 to 58 nA, and a 0.15u/10u NMOS mirrored from a diode on VK on the N side, 11.5 to 40 nA) keeps every cascode conducting, so that no switch node floats while its branch is idle. Each cascode gate comes from a self-biased (Sooch) stack: a diode replica of the cascode on a long device in triode. With this stack the switch node follows the current source's Vdsat, which grows with temperature, where the former stack of two diodes fell with temperature and left no room at one corner or the other.
+     - PMOS source and NMOS sink of 0.43 µA, their widths trimmed at tt to the measured Gm, each with three branches of a minimum-size switch above a 0.6u/0.3u cascode. Its PMOS source pushes into INT2's NMOS cascode sources and its NMOS sink pulls from INT2's PMOS cascode sources, and each dumps into a replica node of its own. A keeper on every switch node (a 0.15u/20u PMOS on VBP on the P side, and on the N side a 0.45u/10u NMOS that copies the VK diode 1:1, whose current comes from a PMOS like the P keepers) keeps every cascode conducting, so that no switch node floats while its branch is idle and each comes back within a period after its branch turns off. Each keeper carries 39 to 64 nA over the three corners (a scratch operating point of the schematic with the outputs held at 0.3 V and VDD - 0.3 V, not committed). Each cascode gate comes from a self-biased (Sooch) stack: a diode replica of the cascode on a long device in triode. With this stack the switch node follows the current source's Vdsat, which grows with temperature, where the former stack of two diodes fell with temperature and left no room at one corner or the other.
    * - ``harquen_dacdrv``
      - Clock buffer, CKQ for the quantizer, a latch that takes the bit only while the pulse switches are off, and make-before-break drives for both DACs (about 2 ns of overlap on every edge).
 
 In the first cut every DAC branch had its switch below a cascode of its own. The node between them floats while its branch is idle and sinks by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. With the degenerated DAC1 units and their larger cascodes this put DAC1's pulse-charge step at 0.094% (ss_cold, extracted). DAC1 now keeps its cascodes conducting and switches at its outputs, so that no node floats in any phase, and its step on ``dac_isi`` is -0.0045% (tt), -0.0038% (ss_cold) and -0.0144% (ff_hot) with the drawn cells extracted. The switches sit at about 0.6 V, where an NMOS with its bulk at VSS has too little overdrive at ss_cold (115 mV of drop at 3 µA for 2u), so the sink side's switches are PMOS too, on the P drives, each side's three in one well on its common node. They drop 14 mV at ss_cold.
 
-DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages, and the step on ``dac_isi`` went to -0.18%. DAC2 keeps its switches above its cascodes and gets a keeper on each switch node instead. Its step is now 0.013% (tt), 0.055% (ss_cold) and -0.011% (ff_hot), extracted, with the rewired DAC1. The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which slowed INT2's DAC2 settling at ss_cold to 10.21 ns against the 10 ns aimed at, while INT2's top sources were drawn 1:9 (2.7 µA). At the 1:10 that the cell was designed for (3 µA), a DAC2 step settles in 7.33, 7.39 and 8.03 ns at tt, ss_cold and ff_hot (``int2_gm``, INT2 schematic, DAC2 extracted).
+DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages. DAC2 therefore keeps its switches above its cascodes, with a keeper on each switch node. When a branch turns off, its cascode recharges the switch node until its current falls to the keeper's, in weak inversion with a time constant of about C·nU_T/I_keeper, so whatever is left of that recovery when the next pulse starts is drawn in that pulse and carries the last bit. Each N keeper carries what a P keeper does, which brings its node back well within a period even with slow transistors at 85 °C, where the recovery is slowest. The step on ``dac_isi`` is -0.0038% (tt), -0.0303% (ss_cold) and -0.0103% (ff_hot), and +0.0052% and -0.0021% with slow transistors and wcs passives at 85 °C and 1.08 V or 1.32 V, with the quantizer and both DACs extracted (``signoff sim signoff/harquen.toml dac_isi --corner tt,ss_cold,ff_hot --samples 0``, which also runs the rows at 85 °C). The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which carry least at the x1 peak while DAC2 sinks from the same side. A DAC2 step settles in 7.33, 7.39 and 8.03 ns at tt, ss_cold and ff_hot, and in 9.87 ns with slow transistors at 85 °C and 1.08 V (``int2_gm``, INT2 schematic, DAC2 extracted), against the 10 ns aimed at.
 
 Bias and DAC1 reference chain
 -----------------------------
@@ -401,11 +401,11 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
      - 1144 fF
      - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.00051% (tt), 0.00052% (ss_cold), 0.00046% (ff_hot), within ±0.1%, met
    * - ``harquen_dac2``
-     - 5364 µm²
-     - 371 fF
-     - ``pulse``, the same: 0.0063% (tt), 0.0383% (ss_cold), 0.0018% (ff_hot), within ±0.1%, met (below 0.00001% on the schematic)
+     - 5359 µm²
+     - 372 fF
+     - ``pulse``, the same: 0.00051% (tt), 0.0000029% (ss_cold), 0.00063% (ff_hot), within ±0.1%, met
 
-The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. With all three drawn cells extracted and both DACs in their final form, ``dac_isi`` gives k1 steps of -0.0086% (tt), -0.0050% (ss_cold) and -0.0107% (ff_hot), and k2 steps of 0.0129%, 0.0553% and -0.0111% (``signoff sim signoff/harquen.toml dac_isi --corner tt,ss_cold,ff_hot --samples 0``). Before the rewire they were 0.049%, 0.094% and 0.093% (k1) and 0.098%, 0.106% and 0.089% (k2).
+The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. With all three drawn cells extracted, ``dac_isi`` gives k1 steps of -0.0066% (tt), -0.0075% (ss_cold) and -0.0107% (ff_hot), and the k2 steps given with DAC2 above, in the same run. Before the rewire they were 0.049%, 0.094% and 0.093% (k1) and 0.098%, 0.106% and 0.089% (k2).
 
 In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.00 ns against 1.04 ns, draws 0.83 µA against 0.26 µA and kicks back 4.95 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
 
@@ -418,9 +418,9 @@ The wire loads in ``spice/wire_loads.spice`` stand for the wires between the cel
 Schematics
 ----------
 
-The OTA, quantizer, DAC1, DAC2, INT2 and driver schematics are drawn as wired circuits, devices placed by signal flow with VDD on top and VSS below, and labels only on ports, supplies, bias lines and the inner nets that the testbenches read by name (DAC1's sp, sn, pc1 to pc3 and nc1 to nc3, for example). They were drawn from the earlier grids of labelled devices by the scripts in ``xschem/draw/``, which reproduce them exactly, and their netlists are unchanged: the sorted device lines are identical and netgen with the kit's setup reports "Circuits match uniquely" for each. The planted OTA fault was rebuilt against the redrawn OTA and gives the same netlist as before. The bias cell's schematic, once a grid, is redrawn the same way by its own script in ``xschem/draw/bias/``, and its netlist is unchanged by the same two checks.
+The OTA, quantizer, DAC1, DAC2, INT2 and driver schematics are drawn as wired circuits, devices placed by signal flow with VDD on top and VSS below, and labels only on ports, supplies, bias lines and the inner nets that the testbenches read by name (DAC1's sp, sn, pc1 to pc3 and nc1 to nc3, for example). They were drawn from the earlier grids of labelled devices by the scripts in ``xschem/draw/``, and their netlists were unchanged by it: the sorted device lines are identical and netgen with the kit's setup reports "Circuits match uniquely" for each. The planted OTA fault was rebuilt against the redrawn OTA and gives the same netlist as before. The bias cell's schematic, once a grid, is redrawn the same way by its own script in ``xschem/draw/bias/``, and its netlist is unchanged by the same two checks. Later edits are made in xschem, so DAC2's sheet, whose N keepers were widened since, no longer matches what its script writes.
 
-The ``int2_gm`` testbench reads DAC2's devices through replicas of the same sizes placed in the bench, whose terminals follow DAC2's nets through unity E sources that name the inner nets hierarchically (``xdac2.xp1``), because the extracted DAC2 renumbers its devices. A net missing from DAC2 leaves an E input floating and the operating point fails. ``dac_isi`` prints ``i_d2_ua`` from a static operating point of one DAC2 branch, which now includes that branch's keeper current (0.462 µA at tt in the CI run of afd5656), while the I_D2 behind k2/k1 is ``int2_gm``'s step between the state that feeds an output and the one that does not.
+The ``int2_gm`` testbench reads DAC2's devices through replicas of the same sizes placed in the bench, whose terminals follow DAC2's nets through unity E sources that name the inner nets hierarchically (``xdac2.xp1``), because the extracted DAC2 renumbers its devices. A net missing from DAC2 leaves an E input floating and the operating point fails. ``dac_isi`` prints ``i_d2_ua`` from a static operating point of one DAC2 branch, which includes that branch's keeper current (0.475 µA at tt in the ``dac_isi`` run above), while the I_D2 behind k2/k1 is ``int2_gm``'s step between the state that feeds an output and the one that does not.
 
 Where the numbers come from
 ---------------------------

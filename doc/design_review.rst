@@ -165,3 +165,21 @@ The proposed bias and DAC1 reference chain was read by a reviewer who had only t
      - In the reviewer's DAC1 transient decks the pulse charge after a 1 and after a 0 differs by 0.10 to 0.12%, through the floating node between switch and cascode of each idle branch.
      - Held in part. On ``dac_isi`` the built DAC1 steps by 0.039, 0.076 and 0.090% on the schematic and 0.049, 0.094 and 0.093% extracted (tt, ss_cold, ff_hot), so the row is met with little room, and the ff_wcs crossing gives 0.116%. DAC2, whose cascodes were widened for saturation, misses at ss_cold once extracted (0.106%). A DAC whose switch nodes never float is the next step, and both stand on the pending list.
      - ``dac_isi`` (rows dac1_isi and dac2_isi) and the range crossings.
+
+Slow transistors at 85 °C
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - H1
+     - high
+     - At ss, wcs passives and 85 °C, DAC2's pulse-charge step was 0.16%, because its 12 nA N keepers left the switch nodes recovering into the next pulse.
+     - The N keepers copy the VK diode 1:1.
+     - ``dac_isi`` rows dac1_isi_slow_hot and dac2_isi_slow_hot.

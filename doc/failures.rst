@@ -193,6 +193,9 @@ DAC2 with its switches at its outputs
 DAC2's keepers slow INT2's settling
    The N keepers draw their current from INT2's PMOS cascodes through DAC2's N cascodes, where those carry least at the x1 peak. With 51 nA keepers the DAC2 settling at tt went from 8.52 to 9.37 ns and to 10.75 ns at ss_cold. Cut to a third (11.5 nA at ss_cold), it is 10.21 ns at ss_cold against 10 ns, with DAC2 extracted, and the row stands on the pending list. Matched sources that give INT2's cascodes that current back would let the keepers be stronger, and keepers placed beside their switches would take 10 to 20 fF off the switch nodes.
 
+DAC2's N switch nodes slow to recover with slow transistors at 85 °C
+   With ss transistors, wcs passives and 85 °C, DAC2's pulse charge after a 1 and after a 0 differed by 0.162% at 1.08 V and 0.129% at 1.32 V on ``dac_isi`` (extracted), against 0.1%, while tt, ss_cold and ff_hot gave +0.0055%, +0.0539% and -0.0078% in the CI run of bfd18d2. The N keepers were a third of the VK diode (0.15u/10u against 0.45u/10u, 11.5 to 17 nA), so after its branch turned off each N switch node was still coming back through its cascode when the next pulse began, and the charge that branch drew in the next period carried the last bit. No CI corner paired slow transistors with heat, so the rows dac1_isi_slow_hot and dac2_isi_slow_hot now run ``dac_isi`` there at both supply ends. The N keepers now copy the VK diode 1:1 (0.45u/10u, the current of a P keeper), in the schematic and the layout, and the step there is +0.0052% and -0.0021%. A DAC2 step in INT2 settles as before at the three corners (7.33, 7.39 and 8.03 ns) and in 9.87 ns at ss, 85 °C and 1.08 V, against 9.58 ns with the weaker keepers (``int2_gm``, DAC2 extracted).
+
 Whole loop
 ----------
 

@@ -245,4 +245,4 @@ The planted fault ``dac2_nrz_coefficient`` draws DAC2's source and sink at 3/7 o
 Left out
 --------
 
-The model leaves out what the block benches show to be small: OTA1's finite gain and bandwidth, INT2's Gm at large x1 (0.993 of its small-signal value at the -2 dBFS peak), the DAC pulse charge's dependence on the previous bit (below 0.06%, ``dac_isi``), the quantizer's kickback and any hysteresis, clock jitter and mismatch. The noise is white, with the in-band rms of the noise bench, which holds about a quarter of its power as flicker noise.
+The model leaves out what the block benches show to be small: OTA1's finite gain and bandwidth, INT2's Gm at large x1 (0.993 of its small-signal value at the -2 dBFS peak), the DAC pulse charge's dependence on the previous bit (below 0.04% at every corner and with slow transistors at 85 °C, ``dac_isi``), the quantizer's kickback and any hysteresis, clock jitter and mismatch. The noise is white, with the in-band rms of the noise bench, which holds about a quarter of its power as flicker noise.

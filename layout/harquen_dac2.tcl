@@ -20,7 +20,7 @@ set dump_follower {0.6 2}
 set dump_source {1.2 10}
 set dump_p_follower {2 1}
 set p_keeper {0.15 20}
-set n_keeper {0.15 10}
+set n_keeper {0.45 10}
 set keeper_diode {0.45 10}
 
 # Each device: name, model, w, l, drain, gate, source. The long devices are turned, so that

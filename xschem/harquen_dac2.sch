@@ -170,10 +170,10 @@ N 580 240 540 240 {}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l33 sig_type=std_logic lab=N_ONE}
 N 620 240 640 240 {}
 C {devices/lab_pin.sym} 640 240 2 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MKN1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MKN1 l=10u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-T {a third of MKD keeps MCN1 on while idle, so XN1 never floats} 860 290 0 0 0.2 0.2 {}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+T {50 nA as in MKD keeps MCN1 on and brings XN1 back within a period} 860 290 0 0 0.2 0.2 {}
 N 780 240 740 240 {}
 C {devices/lab_pin.sym} 740 240 0 0 {name=l35 sig_type=std_logic lab=VK}
 N 820 240 840 240 {}
@@ -205,10 +205,10 @@ N 1180 240 1140 240 {}
 C {devices/lab_pin.sym} 1140 240 0 0 {name=l42 sig_type=std_logic lab=N_ZERO}
 N 1220 240 1240 240 {}
 C {devices/lab_pin.sym} 1240 240 2 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MKN2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MKN2 l=10u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-T {a third of MKD keeps MCN2 on while idle, so XN2 never floats} 1460 290 0 0 0.2 0.2 {}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+T {50 nA as in MKD keeps MCN2 on and brings XN2 back within a period} 1460 290 0 0 0.2 0.2 {}
 N 1380 240 1340 240 {}
 C {devices/lab_pin.sym} 1340 240 0 0 {name=l44 sig_type=std_logic lab=VK}
 N 1420 240 1440 240 {}
@@ -240,10 +240,10 @@ N 1780 240 1740 240 {}
 C {devices/lab_pin.sym} 1740 240 0 0 {name=l51 sig_type=std_logic lab=N_DUMP}
 N 1820 240 1840 240 {}
 C {devices/lab_pin.sym} 1840 240 2 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MKN3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 240 0 0 {name=MKN3 l=10u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-T {a third of MKD keeps MCN3 on while idle, so XN3 never floats} 2060 290 0 0 0.2 0.2 {}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+T {50 nA as in MKD keeps MCN3 on and brings XN3 back within a period} 2060 290 0 0 0.2 0.2 {}
 N 1980 240 1940 240 {}
 C {devices/lab_pin.sym} 1940 240 0 0 {name=l53 sig_type=std_logic lab=VK}
 N 2020 240 2040 240 {}
@@ -414,7 +414,7 @@ C {devices/lab_pin.sym} 5000 -20 2 0 {name=l93 sig_type=std_logic lab=VK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 40 0 0 {name=MKD l=10u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.153p ad=0.153p ps=1.58u pd=1.58u}
-T {VK diode, three times the N keepers, so they take 17 nA} 4960 50 0 0 0.2 0.2 {}
+T {VK diode, copied 1:1 by the N keepers} 4960 50 0 0 0.2 0.2 {}
 N 4880 40 4860 40 {}
 N 4860 40 4860 -20 {}
 N 4860 -20 4920 -20 {}
