@@ -73,7 +73,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from one clean-clone CI run (``.ci/run`` on commit bfd18d2). "Extracted" means the quantizer, DAC1 and DAC2 from their extracted layouts with the bias cell, OTA1, INT2 and the driver from their schematics, "schematic" means the blocks that a bench holds are all from their schematics (DAC1 extracted on the noise bench), and "model" means the real-number model on parameters that its bench measured on the extracted core at that corner.
+Every figure below is from one clean-clone CI run (``.ci/run`` on commit 8058b24). "Extracted" means the quantizer, DAC1 and DAC2 from their extracted layouts with the bias cell, OTA1, INT2 and the driver from their schematics, "schematic" means the blocks that a bench holds are all from their schematics (DAC1 extracted on the noise bench), and "model" means the real-number model on parameters that its bench measured on the extracted core at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -86,39 +86,39 @@ Every figure below is from one clean-clone CI run (``.ci/run`` on commit bfd18d2
      - source
    * - bit-mean error at +0.25 FS
      - ±0.02 FS
-     - -0.00098 FS
+     - -0.00049 FS
      - 0.0 FS
      - -0.00146 FS
      - extracted, ``loop_pos``
    * - bit-mean error at -0.5 FS
      - ±0.02 FS
-     - +0.00195 FS
+     - +0.00244 FS
      - +0.00146 FS
-     - +0.00293 FS
+     - +0.00391 FS
      - extracted, ``loop_neg``
    * - the same, worst of 5 mismatch samples at tt, +0.25 and -0.5 FS
      - ±0.02 FS
-     - -0.00293 FS, +0.00586 FS
+     - -0.00244 FS, +0.00537 FS
      -
      -
      - extracted, ``loop_pos``, ``loop_neg``
    * - SNDR in 10 kHz, -6 dBFS at 1015.6 Hz
      - ≥ 74 dB (stretch 80 dB)
-     - 79.49 dB
-     - 80.20 dB
-     - 78.39 dB
+     - 79.71 dB
+     - 80.00 dB
+     - 78.40 dB
      - model, ``model``
    * - the same without the model's noise source
      -
-     - 85.30 dB
-     - 83.42 dB
-     - 83.52 dB
+     - 84.69 dB
+     - 84.65 dB
+     - 83.67 dB
      - model, ``model``
    * - model bit mean minus transistor bit mean
      - ±0.015 FS
-     - +0.00049 FS
-     - -0.00098 FS
-     - +0.00098 FS
+     - -0.00049 FS
+     - -0.00049 FS
+     - -0.00195 FS
      - model and extracted, ``agreement``
    * - input-referred noise, 10 Hz to 10 kHz (``.noise`` estimate)
      - ≤ 30 µVrms
@@ -128,15 +128,21 @@ Every figure below is from one clean-clone CI run (``.ci/run`` on commit bfd18d2
      - schematic, ``noise``
    * - supply power, +0.25 FS
      - ≤ 60 µW (stretch 40 µW)
-     - 56.96 µW
+     - 56.97 µW
      -
      -
      - extracted, ``loop_pos``
    * - DAC1 and DAC2 pulse charge after a 1 minus after a 0
      - ±0.1%
-     - -0.0061%, +0.0055%
-     - -0.0069%, +0.0539%
-     - -0.0096%, -0.0078%
+     - -0.0066%, -0.0038%
+     - -0.0075%, -0.0303%
+     - -0.0107%, -0.0103%
+     - extracted, ``dac_isi``
+   * - the same with ss transistors and wcs passives at 85 °C, 1.08 V and 1.32 V
+     - ±0.1%
+     -
+     - -0.0127%, +0.0052% (1.08 V), -0.0070%, -0.0021% (1.32 V)
+     -
      - extracted, ``dac_isi``
    * - OTA1 phase margin, differential and common mode
      - ≥ 55°, ≥ 50°
@@ -176,9 +182,9 @@ Every figure below is from one clean-clone CI run (``.ci/run`` on commit bfd18d2
      - schematic, ``int2_gm``
    * - effective k2/k1 (solved 1.75)
      - 1.715 to 1.785 at tt
-     - 1.752
-     - 1.755
-     - 1.723
+     - 1.750
+     - 1.753
+     - 1.721
      - schematic with DAC2 extracted, ``int2_gm``
 
 The sinc3 decimator has no analog corner. Its self-checking bench compares 314 words with no failure, its reset test finds no unknown output bit, and the sg13g2_stdcell flow routes it with no violation and a worst slack of +0.401 ns at the slow corner and +0.167 ns at the fast one, hold binding, with the 5% derate (``decimator`` and ``decimator_flow``, same run).
@@ -251,7 +257,7 @@ Area
      - 33338 µm²
      - drawn, its signoff configuration
    * - ``harquen_dac2``
-     - 5364 µm²
+     - 5359 µm²
      - drawn, its signoff configuration
    * - sinc3 decimator
      - 22045 µm² of cells on a 261 µm by 261 µm die
@@ -262,19 +268,19 @@ The bias cell, OTA1, INT2 and the driver are not drawn yet. Their capacitors alo
 Curves
 ------
 
-The three model plots are made by ``harquen/plots.py`` from the parameters that the ``model`` bench measured at tt (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics) and from the transistor bit means of the ``agreement`` bench at tt. ``make datasheet-plots`` runs both benches and the plots again. The figures here come from ``signoff sim signoff/harquen.toml model --corner tt`` and ``signoff sim signoff/harquen.toml agreement --corner tt`` on the circuit of this release.
+The three model plots are made by ``harquen/plots.py`` from the parameters that the ``model`` bench measured at tt (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics) and from the transistor bit means of the ``agreement`` bench at tt. ``make datasheet-plots`` runs both benches and the plots again. The figures here come from the ``model`` and ``agreement`` benches at tt of the CI run of 8058b24, through ``python3 -m harquen.plots`` on that run's parameter file and agreement log.
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the model at -6 dBFS and 1015.6 Hz (bin 26 of 2^16 bits, Hann window), with its noise source on. The SNDR in 10 kHz is 79.5 dB. The noise floor is flat at about -110 dBFS per bin up to a few kHz, where the second-order shaping takes over.
+   Output spectrum of the model at -6 dBFS and 1015.6 Hz (bin 26 of 2^16 bits, Hann window), with its noise source on. The SNDR in 10 kHz is 79.7 dB. The noise floor is flat at about -110 dBFS per bin up to a few kHz, where the second-order shaping takes over.
 
 .. figure:: model_bitmean.png
 
-   Bit mean minus DC input over the loop benches' window (127 bits after 32, triangular weights), from the model at every 0.05 FS and from the transistor loop at +0.25 and -0.5 FS. The slope is the untrimmed gain error of -0.43%, from the 1 kΩ source against R1 and the DAC pulse edges, and the ripple of about ±0.001 FS is the resolution of a 127-bit window.
+   Bit mean minus DC input over the loop benches' window (127 bits after 32, triangular weights), from the model at every 0.05 FS and from the transistor loop at +0.25 and -0.5 FS. The slope is the untrimmed gain error of -0.42%, from the 1 kΩ source against R1 and the DAC pulse edges, and the ripple of about ±0.001 FS is the resolution of a 127-bit window.
 
 .. figure:: model_sndr_level.png
 
-   SNDR in 10 kHz against the level of a 1015.6 Hz tone, from the model with its noise source. It peaks at 80.0 dB at -5 dBFS and falls to 45.8 dB at 0 dBFS, where the loop overloads. The SNDR reaches 0 dB near -87 dBFS.
+   SNDR in 10 kHz against the level of a 1015.6 Hz tone, from the model with its noise source. It peaks at 80.5 dB at -5 dBFS and falls to 45.8 dB at 0 dBFS, where the loop overloads. The SNDR reaches 0 dB near -87 dBFS.
 
 .. figure:: harquen_quantizer.png
 
@@ -286,4 +292,4 @@ The three model plots are made by ``harquen/plots.py`` from the parameters that 
 
 .. figure:: harquen_dac2.png
 
-   DAC2 layout (5364 µm²).
+   DAC2 layout (5359 µm²).

@@ -27,7 +27,7 @@ Between events the model integrates exactly: the pulses are constant and the tes
 Parameters
 ----------
 
-The parameter file holds one ``name value`` pair a line, in SI units. A missing, repeated, unknown or garbled parameter stops the run with an error, and so does a pulse edge or sample instant that does not follow its clock edge. The values at tt are from ``signoff sim signoff/harquen.toml model --corner tt --out build/w/model_tt`` (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics).
+The parameter file holds one ``name value`` pair a line, in SI units. A missing, repeated, unknown or garbled parameter stops the run with an error, and so does a pulse edge or sample instant that does not follow its clock edge. The values at tt are from the ``model`` bench at tt in the clean-clone CI run of 8058b24 (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics). ``signoff sim signoff/harquen.toml model --corner tt`` makes them alone.
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +51,11 @@ The parameter file holds one ``name value`` pair a line, in SI units. A missing,
    * - ``gm_s``
      - INT2's differential output current per differential input volt, outputs held at VREF, x1 from -10 mV to +10 mV
      - ``model_dc``, DC sweep
-     - 2.4994 µS
+     - 2.4992 µS
    * - ``int2_gain_db``
      - INT2's DC gain with its outputs free, at 1 mHz
      - ``model_dc``, AC
-     - 44.32 dB
+     - 44.43 dB
    * - ``i_d1_a``
      - DAC1's pulse current, the mean of source and sink, from a DAC1 copy held in its bit-1 state into VREF
      - ``model_dc``, operating point
@@ -63,7 +63,7 @@ The parameter file holds one ``name value`` pair a line, in SI units. A missing,
    * - ``i_d2_a``
      - DAC2's pulse current, the step of each INT2 output between the DAC2 state that feeds it and the one that does not
      - ``model_dc``, operating points
-     - 0.4269 µA
+     - 0.4265 µA
    * - ``ota1_offset_v``
      - OTA1's systematic input offset, from OTA1 as a unity-gain follower
      - ``model_dc``, operating point
@@ -79,15 +79,15 @@ The parameter file holds one ``name value`` pair a line, in SI units. A missing,
    * - ``dac1_start_s``, ``dac1_end_s``
      - DAC1's pulse edges after the rising and falling CLK edge, from its current into held virtual grounds
      - ``model_pulse``, transient
-     - 1.86 ns, 1.79 ns
+     - 1.87 ns, 1.78 ns
    * - ``dac2_start_s``, ``dac2_end_s``
      - DAC2's pulse edges, from INT2's output current with DAC2 driving INT2, so that INT2's cascodes are included
      - ``model_pulse``, transient
-     - 2.99 ns, 2.96 ns
+     - 2.67 ns, 2.85 ns
    * - ``sample_delay_s``
      - from the falling CLK edge to the rising CKQ, through the driver
      - ``model_pulse``, transient
-     - 0.59 ns
+     - 0.58 ns
    * - ``noise_uvrms``
      - input-referred noise, 10 Hz to 10 kHz
      - ``noise`` bench and its post script
@@ -99,7 +99,7 @@ The parameter file holds one ``name value`` pair a line, in SI units. A missing,
 
 The parameter decks (``benches/model_dc.sp``, ``benches/model_quantizer.sp`` and ``benches/model_pulse.sp``) reuse the circuits of ``int2_gm``, ``quantizer`` and the loop decks. ``model_pulse`` runs the driver on the loop decks' clock with the bit held at 1, with DAC1 and DAC2 on their drives, the quantizer on CKQ and the wire loads of the drives.
 
-The charge per pulse gives the effective coefficients. DAC1 balances full scale over a pulse of T/2 + t_end - t_start, so with the tt values the loop's full scale is 2·I_D1·(R1 + R_s)·(0.4998) = 0.6026 V against the 0.6 V of the specification. The model therefore reads a +0.25 FS input as +0.2489 FS, a gain error of -0.43%, which is the untrimmed gain of the circuit (R1 and I_D1 track, and the 1 kΩ source and the pulse edges do not).
+The charge per pulse gives the effective coefficients. DAC1 balances full scale over a pulse of T/2 + t_end - t_start, so with the tt values the loop's full scale is 2·I_D1·(R1 + R_s)·(0.4998) = 0.6026 V against the 0.6 V of the specification. The model therefore reads a +0.25 FS input as +0.2489 FS, a gain error of -0.42%, which is the untrimmed gain of the circuit (R1 and I_D1 track, and the 1 kΩ source and the pulse edges do not).
 
 Benches
 -------
@@ -169,7 +169,7 @@ The model can also be run by hand. The testbench takes its stimulus from the com
 Figures
 -------
 
-Every figure in this section is a model figure with transistor-measured parameters, the quantizer, DAC1 and DAC2 extracted and the other cells from their schematics. The SNDR comes from ``signoff sim signoff/harquen.toml model --corner CORNER --out build/w/model_CORNER`` and the agreement from ``signoff sim signoff/harquen.toml agreement --corner tt --out build/w/agree_tt``. The SNDR figures in the table are from the clean-clone CI run of bfd18d2, with the project's SNDR measurement (``harquen/sndr.py``).
+Every figure in this section is a model figure with transistor-measured parameters, the quantizer, DAC1 and DAC2 extracted and the other cells from their schematics. The SNDR comes from ``signoff sim signoff/harquen.toml model --corner CORNER --out build/w/model_CORNER`` and the agreement from ``signoff sim signoff/harquen.toml agreement --corner tt --out build/w/agree_tt``. The figures in both tables are from the clean-clone CI run of 8058b24, with the project's SNDR measurement (``harquen/sndr.py``).
 
 .. list-table::
    :header-rows: 1
@@ -179,25 +179,25 @@ Every figure in this section is a model figure with transistor-measured paramete
      - ss_cold
      - ff_hot
    * - SNDR in 10 kHz, -6 dBFS at 1015.625 Hz (``sndr_db``, at least 74 dB, stretch 80 dB)
-     - 79.49 dB
-     - 80.20 dB
-     - 78.39 dB
+     - 79.71 dB
+     - 80.00 dB
+     - 78.40 dB
    * - the same without the noise source (``sndr_noiseless_db``)
-     - 85.30 dB
-     - 83.42 dB
-     - 83.52 dB
+     - 84.69 dB
+     - 84.65 dB
+     - 83.67 dB
    * - input-referred noise used (``noise_uvrms``)
      - 19.95 µVrms
      - 18.80 µVrms
      - 21.34 µVrms
    * - effective k2/k1, I_D2·C1/(Gm·I_D1·T) with C1 at the corner
-     - 1.750
-     - 1.930
-     - 1.539
+     - 1.748
+     - 1.928
+     - 1.538
 
-Unlike the ratio of ``int2_gm``, which takes C1 at its drawn 12 pF, the effective k2/k1 here holds C1 at the capacitor corner (13.20 pF at ss_cold, 10.81 pF at ff_hot), so the RC factor moves it by +10% and -12%, within the ±20% that the loop tolerates. The thermal noise costs 3 to 6 dB, and the rest is quantization noise, which the single-bit loop's idle patterns and INT2's leak raise above the ideal second-order figure. With INT2's DC gain raised from the measured 44.3 dB to 50 dB and 60 dB in the tt parameter file, the noiseless SNDR at tt was 84.97 dB and 85.48 dB against 84.74 dB (scratch runs of the model, not a bench, measured before ``harquen/sndr.py`` was merged by a Hann-window measurement that was not committed), so INT2's gain costs about 0.7 dB. The stretch of 80 dB is met at ss_cold only.
+Unlike the ratio of ``int2_gm``, which takes C1 at its drawn 12 pF, the effective k2/k1 here holds C1 at the capacitor corner (13.20 pF at ss_cold, 10.81 pF at ff_hot), so the RC factor moves it by +10% and -12%, within the ±20% that the loop tolerates. The thermal noise costs 4.7 to 5.3 dB, and the rest is quantization noise, which the single-bit loop's idle patterns and INT2's leak raise above the ideal second-order figure. With INT2's DC gain raised from the 44.3 dB measured then to 50 dB and 60 dB in the tt parameter file, the noiseless SNDR at tt was 84.97 dB and 85.48 dB against 84.74 dB (scratch runs of the model, not a bench, measured before ``harquen/sndr.py`` was merged by a Hann-window measurement that was not committed), so INT2's gain costs about 0.7 dB. The stretch of 80 dB is met at ss_cold only.
 
-At every corner the model agrees with the transistor loop to within 0.001 FS (``agreement``, transistor loops with the extracted core). The ss_cold and ff_hot figures come from the same command with ``--corner ss_cold`` and ``--corner ff_hot``.
+At every corner the model agrees with the transistor loop to within 0.002 FS (``agreement``, transistor loops with the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -209,14 +209,14 @@ At every corner the model agrees with the transistor loop to within 0.001 FS (``
      - model minus transistor
    * - +0.25 FS
      - tt
+     - +0.24951 FS
      - +0.24902 FS
-     - +0.24902 FS
-     - 0.00000 FS
+     - -0.00049 FS
    * - -0.5 FS
      - tt
-     - -0.49805 FS
      - -0.49756 FS
-     - +0.00049 FS
+     - -0.49756 FS
+     - 0.00000 FS
    * - +0.25 FS
      - ss_cold
      - +0.25000 FS
@@ -225,8 +225,8 @@ At every corner the model agrees with the transistor loop to within 0.001 FS (``
    * - -0.5 FS
      - ss_cold
      - -0.49854 FS
-     - -0.49854 FS
-     - 0.00000 FS
+     - -0.49902 FS
+     - -0.00049 FS
    * - +0.25 FS
      - ff_hot
      - +0.24854 FS
@@ -234,13 +234,13 @@ At every corner the model agrees with the transistor loop to within 0.001 FS (``
      - +0.00049 FS
    * - -0.5 FS
      - ff_hot
-     - -0.49707 FS
      - -0.49609 FS
-     - +0.00098 FS
+     - -0.49805 FS
+     - -0.00195 FS
 
-``mean_diff_fs`` is +0.00049 FS at tt, 0 at ss_cold and +0.00098 FS at ff_hot against the ±0.015 FS of the specification. Both bit means carry the gain error of the untrimmed circuit (-0.43% at tt).
+``mean_diff_fs`` is -0.00049 FS at tt and ss_cold and -0.00195 FS at ff_hot against the ±0.015 FS of the specification. Both bit means carry the gain error of the untrimmed circuit (-0.42% at tt).
 
-The planted fault ``dac2_nrz_coefficient`` draws DAC2's source and sink at 3/7 of their widths, as if DAC2 were sized for the NRZ coefficient k2 = 1.5. I_D2 falls to 0.201 µA, k2/k1 to 0.82, and the SNDR at tt to 56.02 dB (57.22 dB without noise), below the 74 dB of the row (``signoff sim signoff/harquen.toml model --corner tt`` on a patched copy, rebuilt with ``make netlists layout``).
+The planted fault ``dac2_nrz_coefficient`` draws DAC2's source and sink at 3/7 of their widths, as if DAC2 were sized for the NRZ coefficient k2 = 1.5. I_D2 falls to 0.201 µA and k2/k1 to 0.82, and the SNDR falls to 57.47 dB at tt (58.20 dB without noise), 57.13 dB at ss_cold and 55.33 dB at ff_hot, below the 74 dB of the row (the fault's run in the clean-clone CI run of 8058b24, on a patched copy rebuilt with ``make netlists layout``).
 
 Left out
 --------
