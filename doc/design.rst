@@ -418,7 +418,7 @@ The wire loads in ``spice/wire_loads.spice`` stand for the wires between the cel
 Schematics
 ----------
 
-The OTA, quantizer, DAC1, DAC2, INT2 and driver schematics are drawn as wired circuits, devices placed by signal flow with VDD on top and VSS below, and labels only on ports, supplies, bias lines and the inner nets that the testbenches read by name (DAC1's sp, sn, pc1 to pc3 and nc1 to nc3, for example). They were drawn from the earlier grids of labelled devices by the scripts in ``xschem/draw/``, and their netlists were unchanged by it: the sorted device lines are identical and netgen with the kit's setup reports "Circuits match uniquely" for each. The planted OTA fault was rebuilt against the redrawn OTA and gives the same netlist as before. The bias cell's schematic, once a grid, is redrawn the same way by its own script in ``xschem/draw/bias/``, and its netlist is unchanged by the same two checks. Later edits are made in xschem, so DAC2's sheet, whose N keepers were widened since, no longer matches what its script writes.
+The OTA, quantizer, DAC1, DAC2, INT2 and driver schematics are drawn as wired circuits, devices placed by signal flow with VDD on top and VSS below, and labels only on ports, supplies, bias lines and the inner nets that the testbenches read by name (DAC1's sp, sn, pc1 to pc3 and nc1 to nc3, for example). They were turned from the earlier grids of labelled devices into wired sheets once, by scripts that have since been removed, and their netlists were unchanged by it: the sorted device lines are identical and netgen with the kit's setup reports "Circuits match uniquely" for each. The planted OTA fault was rebuilt against the redrawn OTA and gives the same netlist as before. The bias cell's schematic was redrawn from its grid the same way, with the same two checks. The schematics are the sources and are edited in xschem.
 
 The ``int2_gm`` testbench reads DAC2's devices through replicas of the same sizes placed in the bench, whose terminals follow DAC2's nets through unity E sources that name the inner nets hierarchically (``xdac2.xp1``), because the extracted DAC2 renumbers its devices. A net missing from DAC2 leaves an E input floating and the operating point fails. ``dac_isi`` prints ``i_d2_ua`` from a static operating point of one DAC2 branch, which includes that branch's keeper current (0.475 µA at tt in the ``dac_isi`` run above), while the I_D2 behind k2/k1 is ``int2_gm``'s step between the state that feeds an output and the one that does not.
 

@@ -14,7 +14,6 @@ C {devices/opin.sym} -300 240 0 0 {name=p7 lab=SINK_GATE}
 C {devices/opin.sym} -300 280 0 0 {name=p8 lab=SINK_CASCODE}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=VSS}
-T {Drawn by xschem/draw/bias/bias.py from the labelled grid} -300 -260 0 0 0.2 0.2 {}
 T {V-to-I master} 200 -150 0 0 0.4 0.4 {}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 300 80 0 0 {name=RU1 w=0.5u l=393.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
