@@ -19,7 +19,7 @@ Harquen is a second-order continuous-time ΔΣ modulator for the sensor ADC of a
 
 ## Results
 
-The figures below are from a clean-clone run of `.ci/run` with an empty HOME on commit 8058b24. Commits after it change documents and plots only. The circuit figures come from the schematic for the bias cell, OTA1, INT2 and the driver, and from the extracted netlists for the quantizer, DAC1 and DAC2, which are drawn ("extracted core" below). The SNDR and the agreement come from the real-number model, whose parameters the model benches measure on the same netlists at each corner. That run ended SIGNOFF PASS on all four configurations (harquen, harquen_dac1, harquen_dac2 and harquen_quantizer), and each of the five planted faults was caught. signoff noted that on the noise bench some operating points at ss_cold (three) and ff_hot (one) converged only through ngspice's transient fallback. Each was the starting point of a trim sweep, and the operating point that the noise analysis uses converged directly and passed every check of the bench.
+The figures below are from a clean-clone run of `.ci/run` with an empty HOME on commit 8058b24. Commits after it change documents and plots, drop a text note from the bias schematic and remove the one-time schematic drawing scripts, and leave every netlist, layout and bench as it was. The circuit figures come from the schematic for the bias cell, OTA1, INT2 and the driver, and from the extracted netlists for the quantizer, DAC1 and DAC2, which are drawn ("extracted core" below). The SNDR and the agreement come from the real-number model, whose parameters the model benches measure on the same netlists at each corner. That run ended SIGNOFF PASS on all four configurations (harquen, harquen_dac1, harquen_dac2 and harquen_quantizer), and each of the five planted faults was caught. signoff noted that on the noise bench some operating points at ss_cold (three) and ff_hot (one) converged only through ngspice's transient fallback. Each was the starting point of a trim sweep, and the operating point that the noise analysis uses converged directly and passed every check of the bench.
 
 | row | figure | limit | result | bench | run and netlist |
 |---|---|---|---|---|---|
