@@ -208,7 +208,7 @@ The settling now holds at every crossing with room. The saturation misses at ff_
 Slow transistors at 85 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Slow transistors with wcs passives at 85 °C pair the slowest devices with the weakest weak-inversion slope, which is where DAC2's switch nodes recover slowest. The pulse-charge rows dac1_isi_slow_hot and dac2_isi_slow_hot hold ``dac_isi`` there at 1.08 V and 1.32 V in CI, with the quantizer and both DACs extracted, and the figures below are from ``signoff sim signoff/harquen.toml dac_isi --corner ss_cold --at temp=85 --at vdd=1.08,1.32 --samples 0 -j 2``. ``int2_gm`` ran there once outside CI, with DAC2 extracted (``signoff sim signoff/harquen.toml int2_gm --corner ss_cold --at temp=85 --at vdd=1.08,1.32 --samples 0 -j 2``).
+Slow transistors with wcs passives at 85 °C pair the slowest devices with the largest thermal voltage, which is where DAC2's switch nodes recover slowest. The pulse-charge rows dac1_isi_slow_hot and dac2_isi_slow_hot hold ``dac_isi`` there at 1.08 V and 1.32 V in CI, with the quantizer and both DACs extracted, and the datasheet gives their figures. ``int2_gm`` ran there once outside CI, with DAC2 extracted (``signoff sim signoff/harquen.toml int2_gm --corner ss_cold --at temp=85 --at vdd=1.08,1.32 --samples 0 -j 2``).
 
 .. list-table::
    :header-rows: 1
@@ -217,10 +217,6 @@ Slow transistors with wcs passives at 85 °C pair the slowest devices with the w
      - aim
      - ss, 85 °C, 1.08 V
      - ss, 85 °C, 1.32 V
-   * - DAC1 and DAC2 pulse-charge steps, % (``dac_isi``)
-     - ±0.1
-     - -0.0127, +0.0052
-     - -0.0070, -0.0021
    * - INT2 Gm, µS, and its ratio at the x1 peak
      - 0.9 to 1.1
      - 2.16, 0.991

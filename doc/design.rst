@@ -78,7 +78,7 @@ Blocks
 
 In the first cut every DAC branch had its switch below a cascode of its own. The node between them floats while its branch is idle and sinks by an amount that depends on how long the branch has been idle, so the charge that refills it depends on the previous bit. With the degenerated DAC1 units and their larger cascodes this put DAC1's pulse-charge step at 0.094% (ss_cold, extracted). DAC1 now keeps its cascodes conducting and switches at its outputs, so that no node floats in any phase, and its step on ``dac_isi`` is -0.0045% (tt), -0.0038% (ss_cold) and -0.0144% (ff_hot) with the drawn cells extracted. The switches sit at about 0.6 V, where an NMOS with its bulk at VSS has too little overdrive at ss_cold (115 mV of drop at 3 µA for 2u), so the sink side's switches are PMOS too, on the P drives, each side's three in one well on its common node. They drop 14 mV at ss_cold.
 
-DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages. DAC2 therefore keeps its switches above its cascodes, with a keeper on each switch node. When a branch turns off, its cascode recharges the switch node until its current falls to the keeper's, in weak inversion with a time constant of about C·nU_T/I_keeper, so whatever is left of that recovery when the next pulse starts is drawn in that pulse and carries the last bit. Each N keeper carries what a P keeper does, which brings its node back well within a period even with slow transistors at 85 °C, where the recovery is slowest. The step on ``dac_isi`` is -0.0038% (tt), -0.0303% (ss_cold) and -0.0103% (ff_hot), and +0.0052% and -0.0021% with slow transistors and wcs passives at 85 °C and 1.08 V or 1.32 V, with the quantizer and both DACs extracted (``signoff sim signoff/harquen.toml dac_isi --corner tt,ss_cold,ff_hot --samples 0``, which also runs the rows at 85 °C). The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which carry least at the x1 peak while DAC2 sinks from the same side. A DAC2 step settles in 7.33, 7.39 and 8.03 ns at tt, ss_cold and ff_hot, and in 9.87 ns with slow transistors at 85 °C and 1.08 V (``int2_gm``, INT2 schematic, DAC2 extracted), against the 10 ns aimed at.
+DAC2 could not take the same rewire. With its switches at its outputs, the make-before-break overlap (1.85 ns at tt) joins each dump replica to an output for a moment, and DAC2's replicas sit 0.15 to 0.3 V from INT2's cascode sources, because their own current sources need that room. The charge then follows the outputs' voltages. DAC2 therefore keeps its switches above its cascodes, with a keeper on each switch node. When a branch turns off, its cascode recharges the switch node until its current falls to the keeper's, in weak inversion with a time constant of about C·nU_T/I_keeper, so whatever is left of that recovery when the next pulse starts is drawn in that pulse and carries the last bit. Each N keeper carries what a P keeper does, which brings its node back well within a period even with slow transistors at 85 °C, where the recovery is slowest. Its step on ``dac_isi`` at every corner, and with slow transistors and wcs passives at 85 °C, is in the datasheet's results. The keepers' constant currents are equal on both outputs, so INT2's common-mode loop takes them, and ``int2_gm`` reads I_D2 as the step of each output between the state that feeds it and the one that does not. The N keepers take their current from INT2's PMOS cascodes, which carry least at the x1 peak while DAC2 sinks from the same side. A DAC2 step settles in 7.33, 7.39 and 8.03 ns at tt, ss_cold and ff_hot, and in 9.87 ns with slow transistors at 85 °C and 1.08 V (``int2_gm``, INT2 schematic, DAC2 extracted), against the 10 ns aimed at.
 
 Bias and DAC1 reference chain
 -----------------------------
@@ -405,7 +405,7 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
      - 372 fF
      - ``pulse``, the same: 0.00051% (tt), 0.0000029% (ss_cold), 0.00063% (ff_hot), within ±0.1%, met
 
-The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. With all three drawn cells extracted, ``dac_isi`` gives k1 steps of -0.0066% (tt), -0.0075% (ss_cold) and -0.0107% (ff_hot), and the k2 steps given with DAC2 above, in the same run. Before the rewire they were 0.049%, 0.094% and 0.093% (k1) and 0.098%, 0.106% and 0.089% (k2).
+The DAC ``pulse`` benches drive one DAC alone with make-before-break drives from the bench (2 ns of overlap, 1 ns edges through 1 kΩ) and hold its outputs with voltage sources, so they leave out the driver and the integrators that the ``dac_isi`` bench includes. DAC2's bench takes VBP and VBN from copies of the bias cell's VBP diode and N master at 1 µA. DAC1's bench builds its four lines from the bias cell's own devices. SOURCE_GATE comes from a source unit over its own R1 under a P cascode into 0.6 V, and SINK_GATE from a sink unit over its own R1 with its drain at 0.4 V, each with its gate moved by a slow bench transconductor until its R1 drops 0.2 V (the bias cell's condition, VREF/3 over one R1). SOURCE_CASCODE and SINK_CASCODE come from the bias cell's diodes and R1 strings, fed a quarter of the current of a reference R1 at 0.2 V. The lines come out at 0.41, 0.60 and 0.80 V (SOURCE_GATE) and 0.44, 0.38 and 0.31 V (SINK_GATE) at ss_cold, tt and ff_hot. The datasheet gives both DACs' steps on ``dac_isi`` with all three drawn cells extracted. Before the rewire they were 0.049%, 0.094% and 0.093% (k1) and 0.098%, 0.106% and 0.089% (k2).
 
 In the quantizer, the wiring triples the capacitance of the latch nodes, which slows the decision and raises the current. On the ``quantizer`` bench at tt the extracted cell decides in 4.00 ns against 1.04 ns, draws 0.83 µA against 0.26 µA and kicks back 4.95 mV against 5.11 mV. The trip point of the extracted quantizer lies between 0 and +0.25 mV at tt, from a scratch sweep of 25 decisions in 0.25 mV steps that is not committed.
 
@@ -420,7 +420,7 @@ Schematics
 
 The OTA, quantizer, DAC1, DAC2, INT2 and driver schematics are drawn as wired circuits, devices placed by signal flow with VDD on top and VSS below, and labels only on ports, supplies, bias lines and the inner nets that the testbenches read by name (DAC1's sp, sn, pc1 to pc3 and nc1 to nc3, for example). They were turned from the earlier grids of labelled devices into wired sheets once, by scripts that have since been removed, and their netlists were unchanged by it: the sorted device lines are identical and netgen with the kit's setup reports "Circuits match uniquely" for each. The planted OTA fault was rebuilt against the redrawn OTA and gives the same netlist as before. The bias cell's schematic was redrawn from its grid the same way, with the same two checks. The schematics are the sources and are edited in xschem.
 
-The ``int2_gm`` testbench reads DAC2's devices through replicas of the same sizes placed in the bench, whose terminals follow DAC2's nets through unity E sources that name the inner nets hierarchically (``xdac2.xp1``), because the extracted DAC2 renumbers its devices. A net missing from DAC2 leaves an E input floating and the operating point fails. ``dac_isi`` prints ``i_d2_ua`` from a static operating point of one DAC2 branch, which includes that branch's keeper current (0.475 µA at tt in the ``dac_isi`` run above), while the I_D2 behind k2/k1 is ``int2_gm``'s step between the state that feeds an output and the one that does not.
+The ``int2_gm`` testbench reads DAC2's devices through replicas of the same sizes placed in the bench, whose terminals follow DAC2's nets through unity E sources that name the inner nets hierarchically (``xdac2.xp1``), because the extracted DAC2 renumbers its devices. A net missing from DAC2 leaves an E input floating and the operating point fails. ``dac_isi`` prints ``i_d2_ua`` from a static operating point of one DAC2 branch, which includes that branch's keeper current (0.475 µA at tt in the CI run of 8058b24), while the I_D2 behind k2/k1 is ``int2_gm``'s step between the state that feeds an output and the one that does not.
 
 Where the numbers come from
 ---------------------------
