@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # xschem runs that start together can exit 1 without a netlist unless HOME has .xschem
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout plots sim test pytest signoff clean crossings dr2 dr4 dr6 power decimator decimator-flow datasheet-plots
+.PHONY: all netlists layout latchup plots sim test pytest signoff clean crossings dr2 dr4 dr6 power decimator decimator-flow datasheet-plots
 
 all: netlists layout $(VENV)/.installed
 
@@ -44,6 +44,13 @@ build/layout/%.gds: layout/%.tcl layout/row.tcl
 # DAC1's GDS gets EXTBlock over its rppd bars from layout/extblock.py
 build/layout/harquen_dac1.gds: layout/extblock.py
 
+# The kit's latch-up rule LU.b on each part of every N+ diffusion, where the kit's deck in the
+# sign-off DRC flags a diffusion only when all of it is out of reach
+latchup: layout
+	@status=0; for gds in $(LAYOUTS); do \
+	    klayout -b -rd gds=$$gds -r layout/latchup.py || status=1; \
+	done; exit $$status
+
 # Layout plots in doc/, committed
 plots: $(LAYOUTS:build/layout/%.gds=doc/%.png)
 
@@ -53,10 +60,11 @@ doc/%.png: build/layout/%.gds layout/plot.py
 clean:
 	rm -rf build
 
-# Tests: pytest, then signoff on every configuration; the pending list and the loop run times are printed
+# Tests: pytest, the latch-up check, then signoff on every configuration; the pending list and
+# the loop run times are printed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest signoff
+test: pytest latchup signoff
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests

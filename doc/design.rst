@@ -377,13 +377,13 @@ DAC1 is drawn in three bands. The three source units (64u/10u, eight fingers of 
 
 Each DAC1 cascode stands over its source unit or under its sink unit and is fed from the unit's drain strap on Metal3. The P cascodes (5.33u/0.5u, two fingers) sit in wells of their own on their sources (pc1 to pc3), and the N cascodes (4u/1u, two fingers) on a VSS tap rail under the sink row. The three P switches stand in one well on SP beside the P cascodes, the three sink-side switches in one well on SN under the N cascodes, and Metal4 joins each pair of gates that takes one P drive. The outputs VGP, VGN and VDUMP1 run on Metal4 to Metal3 columns at the right. The N drives stay ports of the cell as small labelled pads, since no device of DAC1 takes them. Both unit rows are drawn by one procedure of the script. The cell is wide because of the 393.5 µm bars.
 
-DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) are single devices in the schematic, so each stands alone between its dummies, at the end of its row next to the switches. MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) are drawn flat rather than turned, and MBP1 sits in an n-well of its own on its source MP_REF. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode. The keepers lie flat, because turned ones crowded their Metal3 stubs and a turned 20 µm PMOS broke the well-tap spacing, and they lengthen the row. The switch nodes XP1 to XP3 and XN1 to XN3 run on tracks to their keepers and carry 13 to 24 fF. The device sizes are variables at the top of each DAC script.
+DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) are single devices in the schematic, so each stands alone between its dummies, at the end of its row next to the switches. MBP3 (0.3u/12.5u) and MBD3 (0.15u/27u) are drawn flat rather than turned, and MBP1 sits in an n-well of its own on its source MP_REF. The PMOS cascodes, whose bodies are tied to their sources, sit in n-wells of their own, and each switch sits beside its cascode. The keepers lie flat, because turned ones crowded their Metal3 stubs and a turned 20 µm PMOS broke the well-tap spacing, and they lengthen the row. The switch nodes XP1 to XP3 and XN1 to XN3 run on tracks to their keepers and carry 13 to 24 fF. The turned NMOS devices (MRL1, MBN1, the sink and its dummies) reach 21.5 µm above the top of their VSS rail, beyond the 20 µm that the kit's latch-up rule LU.b allows from any part of an N+ diffusion to a substrate tie, so a tie column joined to that rail stands left of them over their full height, and no part of their diffusions is more than 8.3 µm from a tie. The device sizes are variables at the top of each DAC script.
 
 .. image:: harquen_dac1.png
 
 .. image:: harquen_dac2.png
 
-``layout/plot.py`` draws the plots from the built GDS (``make plots``). Area and wiring come from ``signoff run`` on each cell's own configuration (``signoff/harquen_quantizer.toml``, ``signoff/harquen_dac1.toml``, ``signoff/harquen_dac2.toml``), which also holds its DRC, its LVS and one row on the extracted netlist.
+``layout/plot.py`` draws the plots from the built GDS (``make plots``). Area and wiring come from ``signoff run`` on each cell's own configuration (``signoff/harquen_quantizer.toml``, ``signoff/harquen_dac1.toml``, ``signoff/harquen_dac2.toml``), which also holds its DRC, its LVS and one row on the extracted netlist. The kit's DRC deck there judges LU.b shape by shape and passes an N+ diffusion of which any part is within reach, so ``layout/latchup.py`` judges each part of every N+ diffusion outside an n-well of the three cells against the nearest substrate tie, by straight-line distance (``make latchup``, run by ``make test``); each cell has no part out of reach.
 
 .. list-table::
    :header-rows: 1

@@ -183,3 +183,21 @@ Slow transistors at 85 °C
      - At ss, wcs passives and 85 °C, DAC2's pulse-charge step was 0.16%, because its 12 nA N keepers left the switch nodes recovering into the next pulse.
      - The N keepers copy the VK diode 1:1.
      - ``dac_isi`` rows dac1_isi_slow_hot and dac2_isi_slow_hot.
+
+Outside DRC run
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - high
+     - A KLayout run outside the project, which judges each part of a diffusion, found five parts of DAC2's N+ diffusions more than 20 µm from a substrate tie (the kit's latch-up rule LU.b): the tops of its turned L=20u NMOS devices. The sign-off DRC passes them, because the kit's deck judges LU.b shape by shape.
+     - A substrate tie column beside the turned NMOS group, the height of the group, joined to its VSS rail.
+     - ``make latchup`` in CI, on the three drawn cells; ``tests/test_latchup.py`` holds the check's cases.

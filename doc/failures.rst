@@ -196,6 +196,9 @@ DAC2's keepers slow INT2's settling
 DAC2's N switch nodes slow to recover with slow transistors at 85 °C
    With ss transistors, wcs passives and 85 °C, DAC2's pulse charge after a 1 and after a 0 differed by 0.162% at 1.08 V and 0.129% at 1.32 V on ``dac_isi`` (extracted), against 0.1%, while tt, ss_cold and ff_hot gave +0.0055%, +0.0539% and -0.0078% in the CI run of bfd18d2. The N keepers were a third of the VK diode (0.15u/10u against 0.45u/10u, 11.5 to 17 nA), so after its branch turned off each N switch node was still coming back through its cascode when the next pulse began, and the charge that branch drew in the next period carried the last bit. No CI corner paired slow transistors with heat, so the rows dac1_isi_slow_hot and dac2_isi_slow_hot now run ``dac_isi`` there at both supply ends. The N keepers now copy the VK diode 1:1 (0.45u/10u, the current of a P keeper), in the schematic and the layout, and the step there is +0.0052% and -0.0021%. A DAC2 step in INT2 settles as before at the three corners (7.33, 7.39 and 8.03 ns) and in 9.87 ns at ss, 85 °C and 1.08 V, against 9.58 ns with the weaker keepers (``int2_gm``, DAC2 extracted).
 
+DAC2's turned NMOS devices out of reach of a substrate tie
+   The kit's latch-up rule LU.b allows no part of an N+ diffusion outside an n-well more than 20 µm from a substrate tie. DAC2's five turned NMOS devices of L=20u (MRL1, MBN1, the sink and its two dummies) reach 21.5 µm above the top of the VSS tap rail, which was their only tie, so the top 1.5 µm of each diffusion was out of reach. The sign-off DRC passed the cell, since the kit's deck flags a diffusion only when none of it is within reach, and a KLayout run outside the project that judges each part found the five. A substrate tie column now stands left of the turned group, joined to its rail and running its full height, and the farthest part of those diffusions is 8.3 µm from a tie. ``make latchup`` (``layout/latchup.py``) judges each part of every N+ diffusion of the three drawn cells in CI.
+
 Whole loop
 ----------
 

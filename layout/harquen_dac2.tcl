@@ -76,7 +76,7 @@ set section_gap 2.0
 set well_gap 0.9
 
 cellname create $cell
-set nmos_start [lindex [group VSS turned $nmos_long] 0]
+lassign [group VSS turned $nmos_long] nmos_start turned_end turned_top
 set nmos_end [lindex [group VSS plain $nmos_short] 1]
 rect metal1 $nmos_start $rail_bottom $nmos_end $rail_top
 set x [expr {$x + $section_gap}]
@@ -100,6 +100,7 @@ group MP_REF plain $p_replica
 
 connect {} $tracks {MCP1 MCP2 MCP3}
 bar VSS [expr {$nmos_start - 0.6}] $nmos_start
+tie_column [expr {$nmos_start - 1.55}] $nmos_start $turned_top
 bar VDD [expr {$pmos_start - 0.6}] $pmos_start
 channel $tracks $tracks
 finish $ports

@@ -109,6 +109,19 @@ proc group {rail orient row} {
     return [list $start $end $top]
 }
 
+# A substrate tie column from x1 to the start of a group of turned NMOS devices at x2, joined
+# to the group's VSS rail and running up to top, so that no part of a long diffusion stands
+# more than 20 um from a tie (the kit's latch-up rule LU.b)
+proc tie_column {x1 x2 top} {
+    global rail_bottom rail_top
+    set column [expr {$x1 + $rail_top - $rail_bottom}]
+    rect psd $x1 $rail_bottom $x2 $rail_top
+    rect psd $x1 $rail_bottom $column $top
+    rect psc [expr {$x1 + 0.17}] [expr {$rail_bottom + 0.2}] [expr {$column - 0.17}] [expr {$top - 0.17}]
+    rect metal1 $x1 $rail_bottom $x2 $rail_top
+    rect metal1 $x1 $rail_bottom $column $top
+}
+
 # Metal1 up to a via stack at x, y, which a Metal3 stub takes to the tracks of net
 proc stack {net x y} {
     global stubs

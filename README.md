@@ -62,7 +62,7 @@ The commands below do all the set-up on a fresh machine that has the PDK and the
 | command | what it does |
 |---|---|
 | `make sim` | netlists the schematics and runs the whole modulator on transistors at the typical corner with a +0.25 FS input, printing its bit mean and error |
-| `make test` | runs pytest and then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs pytest, the latch-up check on the three drawn cells (`make latchup`) and then `signoff run` on every configuration in `signoff/` |
 | `make decimator`, `make decimator-flow` | the decimator's Icarus benches, and its OpenROAD flow with the slack at each corner |
 | `make datasheet-plots` | the model and agreement benches at tt, then the datasheet's model plots |
 | `make power` | supply power of each block in the whole loop at tt (outside CI) |
@@ -72,6 +72,10 @@ The commands below do all the set-up on a fresh machine that has the PDK and the
 ### signoff
 
 The project needs `signoff`, its sign-off tool, on PATH. It simulates every bench at the corners and under mismatch and holds each figure to the specification's limits in `signoff/harquen.limits.toml`, which is a verbatim copy of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, where each row gives its reason.
+
+### Latch-up check
+
+`layout/latchup.py` judges the kit's latch-up rule LU.b, at most 20 µm from any part of an N+ diffusion outside an n-well to a substrate tie, on each part of every diffusion of a GDS (`klayout -b -rd gds=GDS -r layout/latchup.py`). The kit's deck in signoff's DRC flags a diffusion only when all of it is out of reach. The script prints each part out of reach and exits 1 if there is one, and exits 2 when it cannot judge the file. `make latchup` runs it on the quantizer, DAC1 and DAC2, and `tests/test_latchup.py` runs it on the small layouts that `tests/cases/latchup_layouts.py` writes.
 
 ### SNDR measurement
 
