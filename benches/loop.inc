@@ -32,5 +32,7 @@ XFF dout_q dout_qn clk dout vddff vddff 0 sg13g2_dfrbp_1
 
 * Truncation tolerances stay at the configuration's values and the decks keep a 4 ns maximum step.
 * A looser chgtol (3e-14) or trtol (20), or a 16 ns step, stops some runs with 'timestep too small'
-* at a clock edge.
-.option method=gear
+* at a clock edge. rshunt puts 1 TOhm from every node to ground (0.6 pA at 0.6 V, about a
+* millionth of a DAC2 pulse current), without which a mismatch sample stopped with 'timestep too
+* small' at a rising clock edge, trouble with node vref; with it the bits up to that edge are the same.
+.option method=gear rshunt=1e12

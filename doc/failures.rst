@@ -252,6 +252,9 @@ Planted mid-scale case counted as an error
 Loop runs stopped with a looser truncation tolerance
    To shorten CI, the loop decks took trtol=20, which gave the same bits as the default at tt for both inputs and about a fifth less CPU time. In the clean-clone CI run, four of the sixteen loop_pos and loop_neg runs (loop_pos at ff_hot and in one mismatch sample, loop_neg at ss_cold and in another) stopped with 'timestep too small' at a clock edge. The decks went back to the default tolerance, with which every loop run of this design had finished.
 
+Loop run stopped at a clock edge after DAC2's tie column
+   In the clean-clone CI run of 0361c32, which adds DAC2's substrate tie column, mismatch sample 3 of loop_neg at tt stopped at 57.81 µs, 0.4 ns into a rising clock edge, with 'timestep too small', trouble with node vref, and gave no value; the column moves DAC2's extracted netlist only by 0.18 fF on VBN and by the dummy's source area. A copy of the run's deck stopped at the same time point, and so did copies with itl4=100 and with trapezoidal integration on loop_pos at tt, which stopped at 59.19 µs at node clk. Copies with VREF driven through 1 mΩ, with 10 pF on VREF, or with rshunt=1e12 (1 TΩ from every node to ground) finished, with the same bits up to that edge and -0.00049 FS. The loop decks now take rshunt=1e12, which leaves the bench's source impedances as they were. The cause of the stop is not found.
+
 Noise weighting counted flicker like white noise
    Every DAC and bias term was weighted at the duty d = 0.5 in power. Flicker is slow against the clock, so the return-to-zero pulse scales it in amplitude and it counts at d² = 0.25, which ``harquen/noise.py`` now applies to each device's flicker line, with the rest of its noise at d. Some per-generator lines of the PSP summary are nonsense (an idid term of 14 mV), so white noise is taken as the device's total less its flicker in power.
 
