@@ -73,7 +73,7 @@ Operating conditions
 Results
 -------
 
-Every figure below is from one clean-clone CI run (``.ci/run`` on commit 8058b24). "Extracted" means the quantizer, DAC1 and DAC2 from their extracted layouts with the bias cell, OTA1, INT2 and the driver from their schematics, "schematic" means the blocks that a bench holds are all from their schematics (DAC1 extracted on the noise bench), and "model" means the real-number model on parameters that its bench measured on the extracted core at that corner.
+Every figure below is from one clean-clone CI run (``.ci/run`` on commit dec2a62). "Extracted" means the quantizer, DAC1 and DAC2 from their extracted layouts with the bias cell, OTA1, INT2 and the driver from their schematics, "schematic" means the blocks that a bench holds are all from their schematics (DAC1 extracted on the noise bench), and "model" means the real-number model on parameters that its bench measured on the extracted core at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -106,13 +106,13 @@ Every figure below is from one clean-clone CI run (``.ci/run`` on commit 8058b24
      - ≥ 74 dB (stretch 80 dB)
      - 79.71 dB
      - 80.00 dB
-     - 78.40 dB
+     - 79.29 dB
      - model, ``model``
    * - the same without the model's noise source
      -
      - 84.69 dB
      - 84.65 dB
-     - 83.67 dB
+     - 84.68 dB
      - model, ``model``
    * - model bit mean minus transistor bit mean
      - ±0.015 FS
@@ -134,14 +134,14 @@ Every figure below is from one clean-clone CI run (``.ci/run`` on commit 8058b24
      - extracted, ``loop_pos``
    * - DAC1 and DAC2 pulse charge after a 1 minus after a 0
      - ±0.1%
-     - -0.0066%, -0.0038%
-     - -0.0075%, -0.0303%
-     - -0.0107%, -0.0103%
+     - -0.0073%, -0.0040%
+     - -0.0062%, -0.0335%
+     - -0.0094%, -0.0083%
      - extracted, ``dac_isi``
    * - the same with ss transistors and wcs passives at 85 °C, 1.08 V and 1.32 V
      - ±0.1%
      -
-     - -0.0127%, +0.0052% (1.08 V), -0.0070%, -0.0021% (1.32 V)
+     - -0.0134%, +0.0046% (1.08 V), -0.0071%, -0.0021% (1.32 V)
      -
      - extracted, ``dac_isi``
    * - OTA1 phase margin, differential and common mode
@@ -257,7 +257,7 @@ Area
      - 33338 µm²
      - drawn, its signoff configuration
    * - ``harquen_dac2``
-     - 5359 µm²
+     - 5376 µm²
      - drawn, its signoff configuration
    * - sinc3 decimator
      - 22045 µm² of cells on a 261 µm by 261 µm die
@@ -268,7 +268,7 @@ The bias cell, OTA1, INT2 and the driver are not drawn yet. Their capacitors alo
 Curves
 ------
 
-The three model plots are made by ``harquen/plots.py`` from the parameters that the ``model`` bench measured at tt (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics) and from the transistor bit means of the ``agreement`` bench at tt. ``make datasheet-plots`` runs both benches and the plots again. The figures here come from the ``model`` and ``agreement`` benches at tt of the CI run of 8058b24, through ``python3 -m harquen.plots`` on that run's parameter file and agreement log.
+The three model plots are made by ``harquen/plots.py`` from the parameters that the ``model`` bench measured at tt (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics) and from the transistor bit means of the ``agreement`` bench at tt. ``make datasheet-plots`` runs both benches and the plots again. The figures here come from the ``model`` and ``agreement`` benches at tt of the CI run of dec2a62, through ``python3 -m harquen.plots`` on that run's parameter file and agreement log.
 
 .. figure:: model_spectrum.png
 
@@ -292,4 +292,4 @@ The three model plots are made by ``harquen/plots.py`` from the parameters that 
 
 .. figure:: harquen_dac2.png
 
-   DAC2 layout (5359 µm²).
+   DAC2 layout (5376 µm²): the turned NMOS devices at the left end stand beside a substrate tie column joined to their VSS rail.

@@ -383,7 +383,7 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
 
 .. image:: harquen_dac2.png
 
-``layout/plot.py`` draws the plots from the built GDS (``make plots``). Area and wiring come from ``signoff run`` on each cell's own configuration (``signoff/harquen_quantizer.toml``, ``signoff/harquen_dac1.toml``, ``signoff/harquen_dac2.toml``), which also holds its DRC, its LVS and one row on the extracted netlist. The kit's DRC deck there judges LU.b shape by shape and passes an N+ diffusion of which any part is within reach, so ``layout/latchup.py`` judges each part of every N+ diffusion outside an n-well of the three cells against the nearest substrate tie, by straight-line distance (``make latchup``, run by ``make test``); each cell has no part out of reach.
+``layout/plot.py`` draws the plots from the built GDS (``make plots``). Area and wiring come from ``signoff run`` on each cell's own configuration (``signoff/harquen_quantizer.toml``, ``signoff/harquen_dac1.toml``, ``signoff/harquen_dac2.toml``), which also holds its DRC, its LVS and one row on the extracted netlist. The kit's DRC deck there judges LU.b shape by shape and passes an N+ diffusion of which any part is within reach, so ``layout/latchup.py`` judges each part of every N+ diffusion outside an n-well of the three cells against the nearest substrate tie, by straight-line distance (``make latchup``, run by ``make test``); in the CI run of dec2a62 no part of any of the three cells is out of reach.
 
 .. list-table::
    :header-rows: 1
@@ -401,7 +401,7 @@ DAC2 keeps the first round's row. Its source (0.783u/10u) and sink (0.419u/20u) 
      - 1144 fF
      - ``pulse``, step of the pulse charge after a 1 against after a 0: 0.00051% (tt), 0.00052% (ss_cold), 0.00046% (ff_hot), within ±0.1%, met
    * - ``harquen_dac2``
-     - 5359 µm²
+     - 5376 µm²
      - 372 fF
      - ``pulse``, the same: 0.00051% (tt), 0.0000029% (ss_cold), 0.00063% (ff_hot), within ±0.1%, met
 
@@ -420,7 +420,7 @@ Schematics
 
 The OTA, quantizer, DAC1, DAC2, INT2 and driver schematics are drawn as wired circuits, devices placed by signal flow with VDD on top and VSS below, and labels only on ports, supplies, bias lines and the inner nets that the testbenches read by name (DAC1's sp, sn, pc1 to pc3 and nc1 to nc3, for example). They were turned from the earlier grids of labelled devices into wired sheets once, by scripts that have since been removed, and their netlists were unchanged by it: the sorted device lines are identical and netgen with the kit's setup reports "Circuits match uniquely" for each. The planted OTA fault was rebuilt against the redrawn OTA and gives the same netlist as before. The bias cell's schematic was redrawn from its grid the same way, with the same two checks. The schematics are the sources and are edited in xschem.
 
-The ``int2_gm`` testbench reads DAC2's devices through replicas of the same sizes placed in the bench, whose terminals follow DAC2's nets through unity E sources that name the inner nets hierarchically (``xdac2.xp1``), because the extracted DAC2 renumbers its devices. A net missing from DAC2 leaves an E input floating and the operating point fails. ``dac_isi`` prints ``i_d2_ua`` from a static operating point of one DAC2 branch, which includes that branch's keeper current (0.475 µA at tt in the CI run of 8058b24), while the I_D2 behind k2/k1 is ``int2_gm``'s step between the state that feeds an output and the one that does not.
+The ``int2_gm`` testbench reads DAC2's devices through replicas of the same sizes placed in the bench, whose terminals follow DAC2's nets through unity E sources that name the inner nets hierarchically (``xdac2.xp1``), because the extracted DAC2 renumbers its devices. A net missing from DAC2 leaves an E input floating and the operating point fails. ``dac_isi`` prints ``i_d2_ua`` from a static operating point of one DAC2 branch, which includes that branch's keeper current (0.475 µA at tt in the CI run of dec2a62), while the I_D2 behind k2/k1 is ``int2_gm``'s step between the state that feeds an output and the one that does not.
 
 Where the numbers come from
 ---------------------------

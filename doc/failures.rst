@@ -197,7 +197,7 @@ DAC2's N switch nodes slow to recover with slow transistors at 85 °C
    With ss transistors, wcs passives and 85 °C, DAC2's pulse charge after a 1 and after a 0 differed by 0.162% at 1.08 V and 0.129% at 1.32 V on ``dac_isi`` (extracted), against 0.1%, while tt, ss_cold and ff_hot gave +0.0055%, +0.0539% and -0.0078% in the CI run of bfd18d2. The N keepers were a third of the VK diode (0.15u/10u against 0.45u/10u, 11.5 to 17 nA), so after its branch turned off each N switch node was still coming back through its cascode when the next pulse began, and the charge that branch drew in the next period carried the last bit. No CI corner paired slow transistors with heat, so the rows dac1_isi_slow_hot and dac2_isi_slow_hot now run ``dac_isi`` there at both supply ends. The N keepers now copy the VK diode 1:1 (0.45u/10u, the current of a P keeper), in the schematic and the layout, and the step there is +0.0052% and -0.0021%. A DAC2 step in INT2 settles as before at the three corners (7.33, 7.39 and 8.03 ns) and in 9.87 ns at ss, 85 °C and 1.08 V, against 9.58 ns with the weaker keepers (``int2_gm``, DAC2 extracted).
 
 DAC2's turned NMOS devices out of reach of a substrate tie
-   The kit's latch-up rule LU.b allows no part of an N+ diffusion outside an n-well more than 20 µm from a substrate tie. DAC2's five turned NMOS devices of L=20u (MRL1, MBN1, the sink and its two dummies) reach 21.5 µm above the top of the VSS tap rail, which was their only tie, so the top 1.5 µm of each diffusion was out of reach. The sign-off DRC passed the cell, since the kit's deck flags a diffusion only when none of it is within reach, and a KLayout run outside the project that judges each part found the five. A substrate tie column now stands left of the turned group, joined to its rail and running its full height, and the farthest part of those diffusions is 8.3 µm from a tie. ``make latchup`` (``layout/latchup.py``) judges each part of every N+ diffusion of the three drawn cells in CI.
+   The kit's latch-up rule LU.b allows no part of an N+ diffusion outside an n-well more than 20 µm from a substrate tie. DAC2's five turned NMOS devices of L=20u (MRL1, MBN1, the sink and its two dummies) reach 21.5 µm above the top of the VSS tap rail, which was their only tie, so the top 1.5 µm or so of each diffusion was out of reach. The sign-off DRC passed the cell, since the kit's deck flags a diffusion only when none of it is within reach, and a KLayout run outside the project that judges each part found the five. A substrate tie column now stands left of the turned group, joined to its rail and running its full height, and the farthest part of those diffusions is 8.3 µm from a tie. ``make latchup`` (``layout/latchup.py``) judges each part of every N+ diffusion of the three drawn cells in CI.
 
 Whole loop
 ----------
@@ -253,7 +253,7 @@ Loop runs stopped with a looser truncation tolerance
    To shorten CI, the loop decks took trtol=20, which gave the same bits as the default at tt for both inputs and about a fifth less CPU time. In the clean-clone CI run, four of the sixteen loop_pos and loop_neg runs (loop_pos at ff_hot and in one mismatch sample, loop_neg at ss_cold and in another) stopped with 'timestep too small' at a clock edge. The decks went back to the default tolerance, with which every loop run of this design had finished.
 
 Loop run stopped at a clock edge after DAC2's tie column
-   In the clean-clone CI run of 0361c32, which adds DAC2's substrate tie column, mismatch sample 3 of loop_neg at tt stopped at 57.81 µs, 0.4 ns into a rising clock edge, with 'timestep too small', trouble with node vref, and gave no value; the column moves DAC2's extracted netlist only by 0.18 fF on VBN and by the dummy's source area. A copy of the run's deck stopped at the same time point, and so did copies with itl4=100 and with trapezoidal integration on loop_pos at tt, which stopped at 59.19 µs at node clk. Copies with VREF driven through 1 mΩ, with 10 pF on VREF, or with rshunt=1e12 (1 TΩ from every node to ground) finished, with the same bits up to that edge and -0.00049 FS. The loop decks now take rshunt=1e12, which leaves the bench's source impedances as they were. The cause of the stop is not found.
+   In the clean-clone CI run of 0361c32, which adds DAC2's substrate tie column, mismatch sample 3 of loop_neg at tt stopped at 57.81 µs, 0.4 ns into a rising clock edge, with 'timestep too small', trouble with node vref, and gave no value; the column changes DAC2's extracted netlist only in a VBN wiring capacitance (+0.18 fF), a DLR one (+0.015 fF) and the source area of a dummy whose terminals are all on VSS. A copy of the run's deck stopped at the same time point, and so did a copy with itl4=100. With trapezoidal integration the sample finished, but loop_pos at tt, which finishes with gear, then stopped at 59.19 µs at node clk. Copies with VREF driven through 1 mΩ, with 10 pF on VREF, or with rshunt=1e12 (1 TΩ from every node to ground) finished, each with the same bits up to that edge and -0.00049 FS, as the trapezoidal copy. The loop decks now take rshunt=1e12, which leaves the bench's source impedances as they were. The cause of the stop is not found.
 
 Noise weighting counted flicker like white noise
    Every DAC and bias term was weighted at the duty d = 0.5 in power. Flicker is slow against the clock, so the return-to-zero pulse scales it in amplitude and it counts at d² = 0.25, which ``harquen/noise.py`` now applies to each device's flicker line, with the rest of its noise at d. Some per-generator lines of the PSP summary are nonsense (an idid term of 14 mV), so white noise is taken as the device's total less its flicker in power.

@@ -27,7 +27,7 @@ Between events the model integrates exactly: the pulses are constant and the tes
 Parameters
 ----------
 
-The parameter file holds one ``name value`` pair a line, in SI units. A missing, repeated, unknown or garbled parameter stops the run with an error, and so does a pulse edge or sample instant that does not follow its clock edge. The values at tt are from the ``model`` bench at tt in the clean-clone CI run of 8058b24 (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics). ``signoff sim signoff/harquen.toml model --corner tt`` makes them alone.
+The parameter file holds one ``name value`` pair a line, in SI units. A missing, repeated, unknown or garbled parameter stops the run with an error, and so does a pulse edge or sample instant that does not follow its clock edge. The values at tt are from the ``model`` bench at tt in the clean-clone CI run of dec2a62 (quantizer, DAC1 and DAC2 extracted, the other cells from their schematics). ``signoff sim signoff/harquen.toml model --corner tt`` makes them alone.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ The model can also be run by hand. The testbench takes its stimulus from the com
 Figures
 -------
 
-Every figure in this section is a model figure with transistor-measured parameters, the quantizer, DAC1 and DAC2 extracted and the other cells from their schematics. The SNDR comes from ``signoff sim signoff/harquen.toml model --corner CORNER --out build/w/model_CORNER`` and the agreement from ``signoff sim signoff/harquen.toml agreement --corner tt --out build/w/agree_tt``. The figures in both tables are from the clean-clone CI run of 8058b24, with the project's SNDR measurement (``harquen/sndr.py``).
+Every figure in this section is a model figure with transistor-measured parameters, the quantizer, DAC1 and DAC2 extracted and the other cells from their schematics. The SNDR comes from ``signoff sim signoff/harquen.toml model --corner CORNER --out build/w/model_CORNER`` and the agreement from ``signoff sim signoff/harquen.toml agreement --corner tt --out build/w/agree_tt``. The figures in both tables are from the clean-clone CI run of dec2a62, with the project's SNDR measurement (``harquen/sndr.py``).
 
 .. list-table::
    :header-rows: 1
@@ -181,11 +181,11 @@ Every figure in this section is a model figure with transistor-measured paramete
    * - SNDR in 10 kHz, -6 dBFS at 1015.625 Hz (``sndr_db``, at least 74 dB, stretch 80 dB)
      - 79.71 dB
      - 80.00 dB
-     - 78.40 dB
+     - 79.29 dB
    * - the same without the noise source (``sndr_noiseless_db``)
      - 84.69 dB
      - 84.65 dB
-     - 83.67 dB
+     - 84.68 dB
    * - input-referred noise used (``noise_uvrms``)
      - 19.95 µVrms
      - 18.80 µVrms
@@ -195,7 +195,7 @@ Every figure in this section is a model figure with transistor-measured paramete
      - 1.928
      - 1.538
 
-Unlike the ratio of ``int2_gm``, which takes C1 at its drawn 12 pF, the effective k2/k1 here holds C1 at the capacitor corner (13.20 pF at ss_cold, 10.81 pF at ff_hot), so the RC factor moves it by +10% and -12%, within the ±20% that the loop tolerates. The thermal noise costs 4.7 to 5.3 dB, and the rest is quantization noise, which the single-bit loop's idle patterns and INT2's leak raise above the ideal second-order figure. With INT2's DC gain raised from the 44.3 dB measured then to 50 dB and 60 dB in the tt parameter file, the noiseless SNDR at tt was 84.97 dB and 85.48 dB against 84.74 dB (scratch runs of the model, not a bench, measured before ``harquen/sndr.py`` was merged by a Hann-window measurement that was not committed), so INT2's gain costs about 0.7 dB. The stretch of 80 dB is met at ss_cold only.
+Unlike the ratio of ``int2_gm``, which takes C1 at its drawn 12 pF, the effective k2/k1 here holds C1 at the capacitor corner (13.20 pF at ss_cold, 10.81 pF at ff_hot), so the RC factor moves it by +10% and -12%, within the ±20% that the loop tolerates. The thermal noise costs 4.7 to 5.4 dB, and the rest is quantization noise, which the single-bit loop's idle patterns and INT2's leak raise above the ideal second-order figure. With INT2's DC gain raised from the 44.3 dB measured then to 50 dB and 60 dB in the tt parameter file, the noiseless SNDR at tt was 84.97 dB and 85.48 dB against 84.74 dB (scratch runs of the model, not a bench, measured before ``harquen/sndr.py`` was merged by a Hann-window measurement that was not committed), so INT2's gain costs about 0.7 dB. The stretch of 80 dB is met at ss_cold only.
 
 At every corner the model agrees with the transistor loop to within 0.002 FS (``agreement``, transistor loops with the extracted core).
 
@@ -240,7 +240,7 @@ At every corner the model agrees with the transistor loop to within 0.002 FS (``
 
 ``mean_diff_fs`` is -0.00049 FS at tt and ss_cold and -0.00195 FS at ff_hot against the ±0.015 FS of the specification. Both bit means carry the gain error of the untrimmed circuit (-0.42% at tt).
 
-The planted fault ``dac2_nrz_coefficient`` draws DAC2's source and sink at 3/7 of their widths, as if DAC2 were sized for the NRZ coefficient k2 = 1.5. I_D2 falls to 0.201 µA and k2/k1 to 0.82, and the SNDR falls to 57.47 dB at tt (58.20 dB without noise), 57.13 dB at ss_cold and 55.33 dB at ff_hot, below the 74 dB of the row (the fault's run in the clean-clone CI run of 8058b24, on a patched copy rebuilt with ``make netlists layout``).
+The planted fault ``dac2_nrz_coefficient`` draws DAC2's source and sink at 3/7 of their widths, as if DAC2 were sized for the NRZ coefficient k2 = 1.5. I_D2 falls to 0.201 µA and k2/k1 to 0.82, and the SNDR falls to 57.47 dB at tt (58.20 dB without noise), 57.13 dB at ss_cold and 54.96 dB at ff_hot, below the 74 dB of the row (the fault's run in the clean-clone CI run of dec2a62, on a patched copy rebuilt with ``make netlists layout``).
 
 Left out
 --------

@@ -33,8 +33,8 @@ write("well_tap", rail + [(ACTIV, 0.2, 0, 0.8, 3), (NWELL, 30, 0, 40, 10), (ACTI
 # the reach edge: top 19.99 um and 20.01 um straight above the rail's top edge
 write("edge_in", rail + [(ACTIV, 0.2, 0, 0.8, 19.19)])
 write("edge_out", rail + [(ACTIV, 0.2, 0, 0.8, 19.21)])
-# the reach is round: the far corners of a diffusion whose near corner is 14.2 um across and
-# 14.2 um up from the tie's corner (20.08 um away) are out, though a square reach would hold them
+# the reach is round: the top-left corner of this diffusion, 14.2 um across and 14.2 um up from
+# the tie's corner (20.08 um away), is out, though a square reach would hold it
 write("corner", tie(0, -0.5, 0.5, 0) + [(ACTIV, 14.7, 10, 16, 14.2)])
 # nothing to judge, and a file with two top cells
 write("no_diffusion", rail)
