@@ -53,7 +53,7 @@ Rows of the project's own, from the same run (int2_gm and dac1_saturation from t
 
 | sinc3 decimator | 22045 µm² of cells, 261 µm by 261 µm die | | its OpenROAD flow in the same CI run |
 
-The range crossings, the bias supply sweep, the 50-sample DAC1 current run and the -2 dBFS swing runs are in the crossings document (`doc/crossings.rst`), failures too. On the present DACs and INT2 the crossings were run again for `dac_isi` and `int2_gm` only. In the CI run of dec2a62 a whole-loop run took 381 to 461 s of ngspice CPU with the runs sharing eight cores, and the whole of CI took 42 minutes of wall time and 15,715 s of CPU (user plus system), over the 12,000 s that lets it finish on two cores within the 120-minute limit.
+The range crossings, the bias supply sweep, the 50-sample DAC1 current run and the -2 dBFS swing runs are in the crossings document (`doc/crossings.rst`), failures too. On the present DACs and INT2 the crossings were run again for `dac_isi` and `int2_gm` only. In the CI run of dec2a62 a whole-loop run took 381 to 461 s of ngspice CPU with the runs sharing eight cores, and the whole of CI took 42 minutes of wall time and 15,715 s of CPU (user plus system), over the 12,000 s that lets it finish on two cores within the 120-minute limit. A second clean-clone run, on 0e58e79 (documents and a test-input comment after dec2a62), gave every figure of the table again and SIGNOFF PASS on all four configurations, in 42 minutes and 16,262 s of CPU, its loop runs taking 378 to 503 s.
 
 ## Using it
 
