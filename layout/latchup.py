@@ -63,11 +63,7 @@ radius = REACH_UM / layout.dbu
 circle = pya.Polygon([
     pya.Point(round(radius * math.cos(2 * math.pi * k / SIDES)), round(radius * math.sin(2 * math.pi * k / SIDES)))
     for k in range(SIDES)])
-reach = pya.Region()
-for tie in ties.each():
-    reach.insert(pya.Region(tie).minkowski_sum(circle))
-reach.merge()
-out = n_activ - reach
+out = n_activ - ties.minkowski_sum(circle)
 
 print(f"{top.name}: {n_activ.count()} N+Activ shapes outside NWell, {ties.count()} substrate ties")
 for part in out.each():
